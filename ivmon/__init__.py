@@ -1,0 +1,1 @@
+"""Ivmon error-detecting flip-flops for SKY130, generated with gdstk."""

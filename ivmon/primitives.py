@@ -1,0 +1,78 @@
+"""Rectangles with nets, fingered FETs, contact rows and poly contacts.
+
+Every length is an integer number of nanometres and every shape is a rectangle.
+"""
+
+from dataclasses import dataclass
+
+from ivmon.tech import RULES as R
+
+
+@dataclass(frozen=True)
+class Rect:
+    layer: str
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+    net: str = None
+
+    def __post_init__(self):
+        if self.x1 <= self.x0 or self.y1 <= self.y0:
+            raise ValueError(f"empty rectangle on {self.layer}: {self.x0} {self.y0} {self.x1} {self.y1}")
+
+    @property
+    def area(self):
+        return (self.x1 - self.x0) * (self.y1 - self.y0)
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Rect(self.layer, self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy, self.net)
+
+    def mirrored(self, height):
+        return Rect(self.layer, self.x0, height - self.y1, self.x1, height - self.y0, self.net)
+
+    def overlaps(self, other):
+        return self.x0 < other.x1 and other.x0 < self.x1 and self.y0 < other.y1 and other.y0 < self.y1
+
+    def too_close(self, other, space):
+        """True when the gap is under `space` in both axes (a conservative corner test)."""
+        gap_x = max(other.x0 - self.x1, self.x0 - other.x1)
+        gap_y = max(other.y0 - self.y1, self.y0 - other.y1)
+        return gap_x < space and gap_y < space
+
+
+def box(layer, cx, cy, width, height, net=None):
+    return Rect(layer, cx - width // 2, cy - height // 2, cx + width - width // 2, cy + height - height // 2, net)
+
+
+def licon(cx, cy):
+    size = R["licon.size"]
+    return box("licon1", cx, cy, size, size)
+
+
+def mcon(cx, cy, net=None):
+    size = R["mcon.size"]
+    return box("mcon", cx, cy, size, size, net)
+
+
+def mcon_pad(cx, cy, net=None, horizontal=True):
+    """met1 over an mcon: 30 nm all round and 60 nm on one pair of sides."""
+    long = R["mcon.size"] + 2 * R["m1.mcon_enc_dir"]
+    short = R["mcon.size"] + 2 * R["m1.mcon_enc"]
+    if horizontal:
+        return box("met1", cx, cy, long, short, net)
+    return box("met1", cx, cy, short, long, net)
+
+
+def poly_contact(cx, cy, net=None):
+    """Poly pad, its licon and the li1 over it; the 80 nm enclosures run along y."""
+    size = R["licon.size"]
+    pad = box("poly", cx, cy, size + 2 * R["licon.poly_enc"], size + 2 * R["licon.poly_enc_dir"], net)
+    li = box("li1", cx, cy, size, size + 2 * R["li.licon_enc_dir"] + 10, net)
+    return [pad, licon(cx, cy), li]
+
+
+def finger(x_gate, y0, width, length, net=None):
+    """The gate rectangle of one finger; the poly over the diffusion."""
+    return Rect("poly", x_gate - length // 2, y0, x_gate + length - length // 2, y0 + width, net)

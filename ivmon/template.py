@@ -1,0 +1,61 @@
+"""The ivmon_dbl row template: two 2.72 um rows, VGND outside, VPWR in the middle.
+
+Every length is in nanometres. The lower half is described; the upper half is its
+mirror about the VPWR rail.
+"""
+
+SITE = "ivmon_dbl"
+SITE_WIDTH = 460
+HEIGHT = 5440
+ROW = 2720
+MAX_SITES = 29
+
+RAIL_WIDTH = 480
+VGND_RAILS = (0, HEIGHT)
+VPWR_RAIL = ROW
+
+NWELL_Y = (1305, 4135)
+WELL_OVERHANG = 190          # n-well past both side edges, as the kit's cells
+
+# ROUTING TRACKS
+# The platform's grid, in block coordinates, so the phase inside a cell depends on its site.
+MET1_PITCH = 340
+MET1_OFFSET = 170
+LI1_X_PITCH = 460
+LI1_X_OFFSET = 230
+X_PHASES = 17                # 0.46 mod 0.34 repeats after 17 sites
+
+# STRIPS (lower half)
+NDIFF_EDGE = 235             # n-diffusion starts here, poly end-caps keep 105 from the cell edge
+PDIFF_EDGE = 1485            # p-diffusion starts here, 180 inside the n-well
+NMOS_MAX_W = 420
+PMOS_MAX_W = 1050
+
+# COLUMNS
+GATE_PITCH = 480             # contacted gate pitch; 480 lets poly pads sit side by side
+FIRST_GATE = 500             # first gate column, from the left cell edge
+EDGE_KEEP = 135              # diffusion keeps this far from a side edge (half of diff.space)
+
+# CONTACT ROWS (lower half, centres)
+NCONTACT_Y = 425
+PCONTACT_Y = (1700, 2040, 2380)
+POLY_CONTACT_Y = 935
+
+# IMPLANTS (lower half)
+NSDM_Y = (-190, 1015)
+PSDM_BOTTOM = 1355
+HVTP_BOTTOM = 1250
+NPC_Y = (750, 1120)
+
+# ROUTER GRID
+GRID_X = 120
+GRID_Y = 85
+
+
+def mirror_y(y):
+    """Reflect a lower-half y into the upper half."""
+    return HEIGHT - y
+
+
+def width_of(sites):
+    return sites * SITE_WIDTH

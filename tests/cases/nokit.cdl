@@ -1,0 +1,5 @@
+* an inverter whose nfet names a model from no kit on this machine
+.SUBCKT inv_nokit A Y VGND VNB VPB VPWR
+MN1 Y A VGND VNB nokit_nfet w=0.42 l=0.15 m=1
+MP1 Y A VPWR VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
+.ENDS
