@@ -9,9 +9,17 @@ GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/ivmon_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all gds lef extract check test clean
+# Each stage prints its wall time, which CI reads against its budget.
+timed = start=$$(date +%s); $(2); status=$$?; \
+	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-all: gds
+.PHONY: all setup gds lef extract abutment unit check test clean
+
+all: setup
+	@$(call timed,cells,$(MAKE) --no-print-directory gds extract)
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
 # LAYOUT
 gds: $(GDS) build/lef/ivmon_site.lef
@@ -32,12 +40,20 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 	signoff extract signoff/ivmon.toml $*
 
-# SIGN-OFF
+# CHECKS
+abutment: gds
+	$(PYTHON) -m ivmon.abut
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
 check: gds extract
 	signoff run signoff/ivmon.toml
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: all
+	@$(call timed,unit tests,$(MAKE) --no-print-directory unit)
+	@$(call timed,abutment,$(MAKE) --no-print-directory abutment)
+	@$(call timed,sign-off,$(MAKE) --no-print-directory check)
 
 clean:
 	rm -rf build

@@ -1,1 +1,0 @@
-"""Ivmon error-detecting flip-flops for SKY130, generated with gdstk."""

@@ -1,5 +1,3 @@
-"""Build GDS and LEF views: python -m ivmon.build [CELL ...]."""
-
 import argparse
 import sys
 import time

@@ -1,5 +1,3 @@
-"""Cell assembly: template, strips, gates, contacts, rails, routing and labels."""
-
 from collections import defaultdict
 from dataclasses import dataclass, field
 

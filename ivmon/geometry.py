@@ -1,5 +1,3 @@
-"""Rectangle unions, their cut into rectangles, and gap filling."""
-
 import gdstk
 
 

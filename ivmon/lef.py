@@ -1,5 +1,3 @@
-"""LEF abstracts written from the drawn shapes."""
-
 from ivmon import template as T
 from ivmon.geometry import merge
 

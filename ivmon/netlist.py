@@ -1,5 +1,3 @@
-"""CDL schematics read into a networkx graph of devices and nets."""
-
 from dataclasses import dataclass, field
 from pathlib import Path
 

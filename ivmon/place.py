@@ -1,11 +1,3 @@
-"""Strips and diffusion sharing from the placement plan cells/CELL.toml.
-
-A plan lists the gate columns from left to right. Each column may hold a device
-in each of the four strips (n_lower, p_lower, p_upper, n_upper). A pfet drawn as
-two fingers appears in both p strips. The orientation of each finger is chosen
-here so that neighbours in a strip share their diffusion contact.
-"""
-
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -129,6 +121,8 @@ def _orient(slots, strip, plan_path):
 
 
 def read_plan(plan_path, cdl_path=None):
+    """Read a plan: gate columns from left to right, each naming the device in n_lower,
+    p_lower, p_upper and n_upper (a pfet of two fingers fills both p strips), and the pins."""
     plan_path = Path(plan_path)
     try:
         plan = tomllib.loads(plan_path.read_text())

@@ -1,8 +1,3 @@
-"""Rectangles with nets, fingered FETs, contact rows and poly contacts.
-
-Every length is an integer number of nanometres and every shape is a rectangle.
-"""
-
 from dataclasses import dataclass
 
 from ivmon.tech import RULES as R

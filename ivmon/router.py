@@ -1,12 +1,3 @@
-"""Channel router on li1 and met1.
-
-Nets are routed one at a time on a grid whose columns are the cell's gate and
-contact columns and whose rows are 85 nm apart. A grid point is open to a net
-only when the square drawn there keeps the layer's spacing to every shape of
-another net, so the result is spacing-clean by construction. A net that cannot
-be routed stops the build and is named.
-"""
-
 import heapq
 import math
 
@@ -34,7 +25,11 @@ class RouteError(Exception):
 
 
 class Grid:
-    """Open grid points per layer, kept as the single other net that is near, or CROWDED."""
+    """Grid points on li1 and met1, and which net may use each.
+
+    A point is open to a net only while the square drawn there keeps the layer's spacing to
+    every shape of another net, so routes are spacing-clean by construction. Each point keeps
+    the single net whose shapes are near it, or CROWDED when there are several."""
 
     def __init__(self, xs, ys, bounds):
         self.xs = np.asarray(xs)

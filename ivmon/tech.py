@@ -1,8 +1,3 @@
-"""SKY130 layer numbers and the design rules the generator draws to.
-
-Every length is an integer number of nanometres.
-"""
-
 # LAYERS (GDS layer, datatype)
 LAYERS = {
     "nwell": (64, 20),
@@ -31,7 +26,7 @@ DEVICES = ("nfet_01v8", "pfet_01v8_hvt")
 MODEL_PREFIX = "sky130_fd_pr__"
 
 # RULES
-# The names follow the SKY130 periodic table; values are in nm.
+# Names follow the SKY130 periodic table. Lengths are in nm, areas in nm^2.
 RULES = {
     "poly.width": 150,
     "poly.space": 210,

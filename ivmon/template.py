@@ -1,8 +1,4 @@
-"""The ivmon_dbl row template: two 2.72 um rows, VGND outside, VPWR in the middle.
-
-Every length is in nanometres. The lower half is described; the upper half is its
-mirror about the VPWR rail.
-"""
+# Lengths in nm. The lower half is given; the upper half is its mirror about the VPWR rail.
 
 SITE = "ivmon_dbl"
 SITE_WIDTH = 460
