@@ -50,7 +50,7 @@ unit:
 check: gds extract
 	signoff run signoff/ivmon.toml
 
-test: all
+test: gds extract
 	@$(call timed,unit tests,$(MAKE) --no-print-directory unit)
 	@$(call timed,abutment,$(MAKE) --no-print-directory abutment)
 	@$(call timed,sign-off,$(MAKE) --no-print-directory check)

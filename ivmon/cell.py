@@ -6,7 +6,7 @@ import gdstk
 from ivmon import router, template as T
 from ivmon.geometry import gap_fill
 from ivmon.place import STRIPS
-from ivmon.primitives import Rect, licon, mcon, poly_contact
+from ivmon.primitives import Rect, contact_pad, contact_row, finger, mcon, poly_contact
 from ivmon.tech import LAYERS, RULES as R
 
 SUPPLIES = ("VGND", "VPWR")
@@ -102,8 +102,8 @@ def build(placement):
             layout.add(mcon(T.SITE_WIDTH // 2 + k * T.SITE_WIDTH, y, "VGND"))
 
     # DIFFUSION
-    for (strip, column), finger in fingers.items():
-        w = finger.device.width
+    for (strip, column), slot in fingers.items():
+        w = slot.device.width
         edges = []
         for side, index in ((-1, column), (+1, column + 1)):
             neighbour = fingers.get((strip, column + side))
@@ -117,15 +117,14 @@ def build(placement):
                 shift = PULL * contact.pull if contact is not None else 0
                 edges.append(x_contact + shift + side * (R["licon.size"] // 2 + R["licon.diff_enc"]))
         y0, y1 = _place_y(strip, _edge(strip), _edge(strip) + w)
-        layout.add(Rect("diff", edges[0], y0, edges[1], y1))
+        layout.add(finger(edges[0], edges[1], y0, y1))
     for strip, column in placement.bridges:
         left = fingers.get((strip, column - 1))
         right = fingers.get((strip, column + 1))
         w = min(f.device.width for f in (left, right) if f is not None)
         y0, y1 = _place_y(strip, _edge(strip), _edge(strip) + w)
         reach = R["licon.size"] // 2 + R["licon.diff_enc"]
-        layout.add(Rect("diff", placement.contact_x(column) - reach, y0,
-                        placement.contact_x(column + 1) + reach, y1))
+        layout.add(finger(placement.contact_x(column) - reach, placement.contact_x(column + 1) + reach, y0, y1))
 
     # GATES
     for piece in placement.pieces:
@@ -157,12 +156,10 @@ def build(placement):
             raise ValueError(f"{placement.cell}: no contact fits at {strip} column {index}")
         x = _contact_x(placement, contact)
         x_grid = placement.contact_x(index)
-        for row in rows:
-            y0, y1 = _place_y(strip, row, row)
-            layout.add(licon(x, y0))
+        for rect in contact_row(x, [_place_y(strip, row, row)[0] for row in rows]):
+            layout.add(rect)
         y0, y1 = _place_y(strip, rows[0] - 2 * T.GRID_Y, rows[-1] + 2 * T.GRID_Y)
-        pads[(strip, index)] = Rect("li1", min(x, x_grid) - li_half, y0,
-                                    max(x, x_grid) + li_half, y1, contact.net)
+        pads[(strip, index)] = contact_pad(x, x_grid, y0, y1, contact.net)
 
     # supplies and joined p contacts
     for (strip, index), pad in list(pads.items()):

@@ -68,6 +68,17 @@ def poly_contact(cx, cy, net=None):
     return [pad, licon(cx, cy), li]
 
 
-def finger(x_gate, y0, width, length, net=None):
-    """The gate rectangle of one finger; the poly over the diffusion."""
-    return Rect("poly", x_gate - length // 2, y0, x_gate + length - length // 2, y0 + width, net)
+def finger(x_left, x_right, y0, y1):
+    """Diffusion of one FET finger, from the outer edge of one contact region to the other."""
+    return Rect("diff", x_left, y0, x_right, y1)
+
+
+def contact_row(x, ys):
+    """A column of diffusion licons at one x."""
+    return [licon(x, y) for y in ys]
+
+
+def contact_pad(x, x_grid, y0, y1, net):
+    """li1 over a contact row at x, also covering the router's grid column at x_grid."""
+    half = R["li.width"] // 2
+    return Rect("li1", min(x, x_grid) - half, y0, max(x, x_grid) + half, y1, net)
