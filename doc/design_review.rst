@@ -48,15 +48,16 @@ of 2 with the default hold, and a short path that must violate hold is part of t
 2. Hold repaired at the slow corner only
 ----------------------------------------
 
-A hold-padding path of eight ``dlygate4sd1_1`` and eight ``buf_1`` takes 8.27 ns at
-ss_n40C_1v28 and 3.82 ns at tt_025C_1v28, a ratio of 2.17. A path padded to arrive at 5.2 ns at
-ss therefore arrives at about 2.4 ns at tt, inside the high phase, and the shadow catches it.
-The falling edge does not move with the corner, so a 50% duty cycle may not close at both.
-Both figures come from the kit's SPICE netlists without wiring. OpenSTA with the kit's own
-ss_n40C_1v28 Liberty gives 14.76 ns for the same path, 1.8 times our ss figure, and the kit
-ships no tt Liberty at 1.28 V, so the ratio is taken from ngspice alone. Why the kit's ss tables
-are that much slower than its SPICE netlists was not studied here; it matters to the
-characteriser, whose tables are held against the kit's at ss_n40C_1v28.
+A hold-padding path of eight ``dlygate4sd1_1`` and eight ``buf_1``, simulated on the kit
+layouts as ``signoff extract`` gives them, takes 15.28 ns at ss_n40C_1v28 and 6.74 ns at
+tt_025C_1v28, a ratio of 2.27. A path padded to arrive at 5.2 ns at ss therefore arrives at
+about 2.3 ns at tt, inside the high phase, and the shadow catches it. The falling edge does not
+move with the corner, so a 50% duty cycle may not close at both.
+
+As a second source, OpenSTA with the kit's ss_n40C_1v28 Liberty gives 14.76 ns for the same
+path, 3.5% under our ss figure. The kit ships no tt Liberty at 1.28 V. Note that the kit's
+schematic SPICE netlists, which carry no junction areas, ran the same path 1.8 times faster
+than its Liberty, so benches that need kit timing use the extracted netlists.
 
 Rule for the block: tt_025C_1v28 is a hold corner too, with the kit cells characterised there
 by our characteriser, and the SDC states a high phase that meets setup and hold at both

@@ -5,7 +5,6 @@ import gdstk
 
 from ivmon import router, template as T
 from ivmon.geometry import gap_fill
-from ivmon.place import STRIPS
 from ivmon.primitives import Rect, contact_pad, contact_row, finger, mcon, poly_contact
 from ivmon.tech import LAYERS, RULES as R
 

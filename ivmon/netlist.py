@@ -26,9 +26,6 @@ class Device:
     def is_pmos(self):
         return self.model.startswith("pfet")
 
-    def terminals(self):
-        return (self.drain, self.source)
-
 
 @dataclass
 class Subckt:

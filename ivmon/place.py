@@ -6,7 +6,6 @@ from ivmon import template as T
 from ivmon.netlist import read_cell
 
 STRIPS = ("n_lower", "p_lower", "p_upper", "n_upper")
-HALF = {"n_lower": "lower", "p_lower": "lower", "p_upper": "upper", "n_upper": "upper"}
 
 
 class PlanError(Exception):

@@ -16,20 +16,6 @@ class Rect:
         if self.x1 <= self.x0 or self.y1 <= self.y0:
             raise ValueError(f"empty rectangle on {self.layer}: {self.x0} {self.y0} {self.x1} {self.y1}")
 
-    @property
-    def area(self):
-        return (self.x1 - self.x0) * (self.y1 - self.y0)
-
-    def grown(self, dx, dy=None):
-        dy = dx if dy is None else dy
-        return Rect(self.layer, self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy, self.net)
-
-    def mirrored(self, height):
-        return Rect(self.layer, self.x0, height - self.y1, self.x1, height - self.y0, self.net)
-
-    def overlaps(self, other):
-        return self.x0 < other.x1 and other.x0 < self.x1 and self.y0 < other.y1 and other.y0 < self.y1
-
     def too_close(self, other, space):
         """True when the gap is under `space` in both axes (a conservative corner test)."""
         gap_x = max(other.x0 - self.x1, self.x0 - other.x1)

@@ -108,10 +108,6 @@ class Grid:
                 block[block == FREE] = net_id
                 block[(block != net_id) & (block != FREE)] = CROWDED
 
-    def penalty(self, layer, i, j, net_id):
-        value = self.reserved[layer][i, j]
-        return 0.0 if value == FREE or value == net_id else RESERVED_COST
-
     def open_to(self, layer, i, j, net_id):
         value = self.near[layer][i, j]
         return value == FREE or value == net_id

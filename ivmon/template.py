@@ -24,8 +24,6 @@ X_PHASES = 17                # 0.46 mod 0.34 repeats after 17 sites
 # STRIPS (lower half)
 NDIFF_EDGE = 235             # n-diffusion starts here, poly end-caps keep 105 from the cell edge
 PDIFF_EDGE = 1485            # p-diffusion starts here, 180 inside the n-well
-NMOS_MAX_W = 420
-PMOS_MAX_W = 1050
 
 # COLUMNS
 GATE_PITCH = 480             # contacted gate pitch; 480 lets poly pads sit side by side
@@ -46,12 +44,6 @@ NPC_Y = (750, 1120)
 # ROUTER GRID
 GRID_X = 120
 GRID_Y = 85
-
-
-def mirror_y(y):
-    """Reflect a lower-half y into the upper half."""
-    return HEIGHT - y
-
 
 def width_of(sites):
     return sites * SITE_WIDTH

@@ -3,7 +3,8 @@
 .option method=gear reltol=1e-4
 .temp TEMP_VALUE
 .lib "PDK_ROOT_VALUE/sky130A/libs.tech/combined/sky130.lib.spice" CORNER_VALUE
-.include "PDK_ROOT_VALUE/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+.include "EXTRACTED_VALUE/sky130_fd_sc_hd__buf_1.spice"
+.include "EXTRACTED_VALUE/sky130_fd_sc_hd__dlygate4sd1_1.spice"
 
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -306,6 +307,8 @@ def main():
     parser.add_argument("--sweep-ps", type=float, nargs=3, metavar=("START", "STOP", "STEP"),
                         help="map the window on a grid of D delays instead of the functional run and bisection")
     parser.add_argument("--run-dir", type=Path, default=Path(tempfile.gettempdir()) / "edff_1_review")
+    parser.add_argument("--netlist", type=Path,
+                        help="simulate this netlist of edff_1, such as build/extracted/edff_1.spice, not the CDL")
     args = parser.parse_args()
     run = args.run_dir.resolve()
     run.mkdir(parents=True, exist_ok=True)
@@ -315,12 +318,18 @@ def main():
     period = args.period_ns * 1e-9
     failed = False
     try:
-        convert(CELL, run / "edff_1_x.sp")
+        if args.netlist:
+            if not args.netlist.is_file():
+                raise Failure(f"{args.netlist}: no such netlist")
+            shutil.copyfile(args.netlist, run / "edff_1_x.sp")
+        else:
+            convert(CELL, run / "edff_1_x.sp")
     except Failure as error:
         print(f"FAIL {error}")
         return 1
 
-    print(f"edff_1 schematic, VDD {VDD} V, period {args.period_ns:g} ns, {args.driver} drive, run folder {run}")
+    source = args.netlist or "schematic"
+    print(f"edff_1 {source}, VDD {VDD} V, period {args.period_ns:g} ns, {args.driver} drive, run folder {run}")
     for corner in args.corner or sorted(CORNERS, reverse=True):
         if args.sweep_ps:
             start, stop, step = args.sweep_ps
