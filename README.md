@@ -47,7 +47,7 @@ Only a run of `signoff run signoff/ivmon.toml` whose last line is `SIGNOFF PASS`
 | `signoff/` | `ivmon.toml`, the locked `ivmon.limits.toml`, and `pending` |
 | `docs/` | the design review table and study notes |
 | `benches/` | simulation and timing benches |
-| `tests/` | pytest tests, `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` for the planted test bugs |
+| `tests/` | pytest tests, `cases/` for inputs we write, `faults/` for the planted test bugs |
 
 ## A new cell
 
