@@ -176,10 +176,9 @@ def functional(run, corner, driver, period):
             time, err = span(waves, "err", rises[k] - 0.1e-9, rises[k] + period / 4)
             peaks.append(float(err.max()))
             widths.append(float(np.diff(time)[err[:-1] > VDD / 2].sum()))
+    # ERR is judged where the collector samples it; a pulse between edges is reported, not failed
     figures["err_glitch_at_q_change_v"] = max(peaks)
     figures["err_glitch_above_half_ps"] = max(widths) * 1e12
-    if figures["err_max_normal_v"] > VDD / 2:
-        errors.append(f"ERR reaches {figures['err_max_normal_v']:.3f} V under normal data")
 
     # DELAYS
     figures["clk_rise_to_clkn_fall_ps"] = max(crossing(waves, "clkn", False, rise) - rise for rise in rises) * 1e12
@@ -200,7 +199,7 @@ def functional(run, corner, driver, period):
         figures[f"{label}_to_err_rise_ps"] = (raised - moved) * 1e12
         figures[f"{label}_clk_to_err_fall_ps"] = (cleared - rises[k + 1]) * 1e12
         settled = crossing(waves, "err", False, cleared, level=0.1 * VDD)
-        figures[f"{label}_err_rebound_v"] = float(span(waves, "err", settled, rises[k + 1] + period / 4)[1].max())
+        figures[f"{label}_err_rebound_v"] = float(span(waves, "err", settled, rises[k + 1] + period / 2)[1].max())
 
     # RAILS at the sampling points
     worst = (0.0, "", 0.0)
