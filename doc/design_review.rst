@@ -18,14 +18,14 @@ Command                                       What it runs
 ``benches/review/run_hold_path_ratio.sh``     ngspice, one hold-padding path of kit cells at both
                                               corners
 ``python3 benches/review/run_window_direction.py``
-                                              ngspice on the edff_1 schematic at both corners,
-                                              window closing edge per D direction
+                                              ngspice on edff_1 at both corners, window closing
+                                              edge per D direction; ``--netlist
+                                              build/extracted/edff_1.spice`` for the layout
 ============================================  ==================================================
 
-The figures below are those printed by these commands on the commit that adds this note.
-The edff_1 figures come from the schematic with estimated junctions, not from the
-extracted layout, and the Liberty stub's delays are placeholders, so the numbers show the
-effect and its size, not datasheet values.
+The figures below are those printed by these commands at commit 7d84999. The Liberty
+stub's delays are placeholders, so the timing runs show the effect and its size, not
+datasheet values.
 
 1. Falling-edge hold checked one cycle early
 --------------------------------------------
@@ -66,20 +66,22 @@ corners.
 3. One window figure for both D directions
 ------------------------------------------
 
-On the edff_1 schematic, the last D change that still raises ERR lies at these offsets from
-the falling CLK edge (D and CLK at 50%, 1.5 ps resolution):
+On edff_1 as ``signoff extract`` gives it (commit 7d84999), the last D change that still
+raises ERR lies at these offsets from the falling CLK edge (D and CLK at 50%, ideal 50 ps
+edges, 1.5 ps resolution). The schematic, with estimated junctions and no wiring, gives the
+figures in brackets.
 
-================  ===========  ============  ==========
-Corner            Rising D     Falling D     Difference
-================  ===========  ============  ==========
-tt_025C_1v28      -54.7 ps     +39.1 ps      93.8 ps
-ss_n40C_1v28      -130.9 ps    +69.8 ps      200.7 ps
-================  ===========  ============  ==========
+================  ====================  ====================  ====================
+Corner            Rising D              Falling D             Difference
+================  ====================  ====================  ====================
+tt_025C_1v28      -94.2 ps (-54.7)      +50.8 ps (+39.1)      145.0 ps (93.8)
+ss_n40C_1v28      -270.0 ps (-130.9)    +99.1 ps (+69.8)      369.1 ps (200.7)
+================  ====================  ====================  ====================
 
-Driven through ``inv_2`` the difference grows to 173 ps at tt and 470 ps at ss. A rising D
-reaches the shadow node through the hvt pfet alone while clkn has risen and clkp has not yet
-fallen, so the two directions close at different times, and no single figure within the
-bench's margin serves both.
+On the schematic driven through ``inv_2`` the difference grows to 173 ps at tt and 470 ps at
+ss. A rising D reaches the shadow node through the hvt pfet alone while clkn has risen and
+clkp has not yet fallen, so the two directions close at different times, and no single figure
+within the bench's margin serves both.
 
 Rule for the characteriser and the window bench: the window attributes are given separately
 for a rising and a falling D, the bench runs both directions, and it prints the lowest flag
@@ -118,9 +120,10 @@ collector path carries that bound.
 Effects seen on the way
 -----------------------
 
-The schematic run also showed that ERR pulses high for up to 650 ps at ss after each rising
-edge that changes Q, because the shadow takes the new D before the slave updates sb. The value
-sampled one setup before the next edge is right, so this costs energy and is no error. The
-local clock pair is slow at ss (clkp falls 474 ps after CLK), and near the closing edge the
-shadow node shares charge with the XNOR node and can take nanoseconds to resolve. These go to
+The same runs showed that ERR pulses high after each rising edge that changes Q, because
+the shadow takes the new D before the slave updates sb. On the extracted cell the pulse stays
+above half the supply for 354 ps at tt and 890 ps at ss. The value sampled one setup before
+the next edge is right, so this costs energy and is no error. The local clock pair is slow at
+ss (clkp falls 699 ps after CLK on the extracted cell), and near the closing edge the shadow node
+shares charge with the XNOR node and can take nanoseconds to resolve. These go to
 the sizing study (``library:study:balancing``).

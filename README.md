@@ -41,7 +41,7 @@ Only a run of `signoff run signoff/ivmon.toml` whose last line is `SIGNOFF PASS`
 
 | Folder | Contents |
 |---|---|
-| `ivmon/` | technology, template, netlist reader, placement, primitives, router, cell assembly, LEF writer, pin access, abutment array |
+| `ivmon/` | technology, template, netlist reader, placement and its search, primitives, router, cell assembly, LEF writer, pin access, abutment array |
 | `cells/` | `CELL.cdl` schematics and `CELL.toml` placement plans |
 | `lef/`, `verilog/` | committed views; `lef/` is copied from `build/lef` by `make lef` |
 | `signoff/` | `ivmon.toml`, the locked `ivmon.limits.toml`, and `pending` |
@@ -52,5 +52,5 @@ Only a run of `signoff run signoff/ivmon.toml` whose last line is `SIGNOFF PASS`
 ## A new cell
 
 1. Write `cells/CELL.cdl` with ports in the order CLK D VGND VNB VPB VPWR Q ERR (or the collector's).
-2. Write `cells/CELL.toml`: the gate columns from left to right, each naming the device in `n_lower`, `p_lower`, `p_upper` and `n_upper`, and the pins as li1 bars on a met1 track.
+2. Run `python -m ivmon.plansearch CELL`, which writes `cells/CELL.toml`: the gate columns from left to right, each naming the device in `n_lower`, `p_lower`, `p_upper` and `n_upper`, and the pins as li1 bars on met1 tracks. The edff_1 plan took about 17 minutes, and the command it was run with stands in the plan's first line.
 3. `make gds lef`, then `python -m ivmon.pinaccess lef/CELL.lef` and `signoff run signoff/ivmon.toml --only drc,lvs,lef`.

@@ -16,7 +16,7 @@ The design review of the architecture found nine faults, R1 to R9. This table na
 
 ## R5 run on an edff_1 Liberty stub
 
-The stubs `tests/cases/edff_1_stub_tt_025C_1v28.lib` and `tests/cases/edff_1_stub_ss_n40C_1v28.lib` model edff_1 as one ff group (IQ) clocked on CLK with next_state D, one latch group (IS) enabled by CLK with data_in D, Q = IQ and ERR = IQ ^ IS. Their timing figures are placeholders. They were copied to `lib/ivmon__CORNER.lib` in a scratch copy of the repository, outside the committed views, next to the edff_1 layout of the commit that adds this table, and `signoff run signoff/ivmon.toml --only liberty,logic -v` was run there.
+The stubs `tests/cases/edff_1_stub_tt_025C_1v28.lib` and `tests/cases/edff_1_stub_ss_n40C_1v28.lib` model edff_1 as one ff group (IQ) clocked on CLK with next_state D, one latch group (IS) enabled by CLK with data_in D, Q = IQ and ERR = IQ ^ IS. Their timing figures are placeholders. They were copied to `lib/ivmon__CORNER.lib` in a scratch copy of the repository at commit 7d84999, outside the committed views and with that commit's edff_1 layout, and `signoff run signoff/ivmon.toml --only liberty,logic -v` was run there.
 
 | Item | What `signoff` said |
 |---|---|
