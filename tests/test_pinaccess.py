@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ivmon.pinaccess import LefError, crossings, pin_access, read_lef, worst
+from ivmon.pinaccess import LefError, crossings, parse_lef, pin_access, read_lef, worst
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -82,3 +82,34 @@ def test_worst_takes_lower_count_in_either_order(results):
 def test_spacing_limits(macro, expected):
     library = read_lef(CASES / "pinaccess_spacing.lef")
     assert pin_access(library.macros[macro])["A"].count == expected
+
+
+X_SPACING_LEF = """VERSION 5.8 ;
+MACRO pa_x
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.840 BY 5.440 ;
+  SITE ivmon_dbl ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.470 0.765 1.370 0.935 ;
+    END
+  END A
+  OBS
+      LAYER met1 ;
+        RECT {x0} 0.700 1.700 1.000 ;
+  END
+END pa_x
+END LIBRARY
+"""
+
+
+@pytest.mark.parametrize("x0, count", [("1.444", 1), ("1.445", 2)])
+def test_met1_obstacle_beside_the_pad_in_x(x0, count):
+    # At phase 0 the crossings are at x = 0.85 and 1.19. The narrower pad of the second one
+    # reaches 1.19 + 0.115 = 1.305, so met1 spacing needs the obstacle at 1.445 or beyond.
+    macro = parse_lef(X_SPACING_LEF.format(x0=x0)).macros["pa_x"]
+    assert len(crossings(macro, "A", 0, "N")) == count
