@@ -78,8 +78,8 @@ tt_025C_1v28      -94.2 ps (-54.7)      +50.8 ps (+39.1)      145.0 ps (93.8)
 ss_n40C_1v28      -270.0 ps (-130.9)    +99.1 ps (+69.8)      369.1 ps (200.7)
 ================  ====================  ====================  ====================
 
-On the schematic driven through ``inv_2`` the difference grows to 173 ps at tt and 470 ps at
-ss. A rising D reaches the shadow node through the hvt pfet alone while clkn has risen and
+On the schematic with D and CLK driven through ``inv_2`` (``--driver inv2 --bracket-ps -1500
+500``) the difference grows to 173 ps at tt and 470 ps at ss. A rising D reaches the shadow node through the hvt pfet alone while clkn has risen and
 clkp has not yet fallen, so the two directions close at different times, and no single figure
 within the bench's margin serves both.
 
