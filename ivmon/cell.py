@@ -77,6 +77,19 @@ def _net_positions(placement):
 
 
 def build(placement):
+    layout = draw(placement)
+    make_grid, problem, order = routing_problem(layout)
+    grid, routed = router.route(make_grid, problem, order)
+    for net in routed:
+        for shape in routed[net]:
+            layout.add(shape)
+    _fill_gaps(layout)
+    _label(layout)
+    return layout
+
+
+def draw(placement):
+    """Everything but the wiring: template, strips, gates, contacts, rails and pin bars."""
     layout = CellLayout(placement)
     width = placement.width
     fingers = placement.fingers
@@ -187,10 +200,6 @@ def build(placement):
     for pin in placement.pins.values():
         bar = layout.add(Rect("li1", pin.x[0], pin.y - li_half, pin.x[1], pin.y + li_half, pin.name))
         layout.pin_shapes.setdefault(pin.name, []).append(bar)
-
-    _route(layout)
-    _fill_gaps(layout)
-    _label(layout)
     return layout
 
 
@@ -210,21 +219,22 @@ def _components(rects):
     return groups
 
 
-def _pin_keepout(pin):
-    """met1 room for the block router's via pads along a pin bar."""
+def pin_keepout(x0, x1, y):
+    """met1 room for the block router's via pads along a pin bar from x0 to x1 at y."""
     pad_x = R["mcon.size"] // 2 + R["m1.mcon_enc_dir"]
     pad_y = R["mcon.size"] // 2 + R["m1.mcon_enc"]
     reach_x = pad_x - R["mcon.size"] // 2
-    return Rect("met1", pin.x[0] - reach_x, pin.y - pad_y, pin.x[1] + reach_x, pin.y + pad_y)
+    return Rect("met1", x0 - reach_x, y - pad_y, x1 + reach_x, y + pad_y)
 
 
-def _route(layout):
+def routing_problem(layout):
+    """The grid factory, each net's terminals and the net order for the router."""
     placement = layout.placement
     width = placement.width
     xs = list(range(placement.contact_x(0) % T.GRID_X, width, T.GRID_X))
     ys = list(range(0, T.HEIGHT + 1, T.GRID_Y))
     fixed = [s for s in layout.shapes if s.layer in ("li1", "met1", "mcon")]
-    keepouts = [_pin_keepout(pin) for pin in placement.pins.values()]
+    keepouts = [pin_keepout(pin.x[0], pin.x[1], pin.y) for pin in placement.pins.values()]
     problem = {}
 
     # Wiring keeps half a spacing from the side edges, and a whole li1 spacing where a
@@ -263,11 +273,7 @@ def _route(layout):
             terminals.append(nodes)
         problem[net] = terminals
     order = sorted(problem, key=lambda n: -_spread(problem[n], probe))
-    grid, routed = router.route(make_grid, problem, order)
-    for net in routed:
-        for shape in routed[net]:
-            layout.add(shape)
-    layout.route_order = order
+    return make_grid, problem, order
 
 
 def _fill_gaps(layout):

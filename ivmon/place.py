@@ -119,6 +119,12 @@ def _orient(slots, strip, plan_path):
             k = back[c][k] if back[c][k] is not None else 0
 
 
+def sites_for(columns):
+    """Fewest sites that hold this many gate columns, diffusion keeping clear of both edges."""
+    last = T.FIRST_GATE + columns * T.GATE_PITCH - T.GATE_PITCH // 2 + 125
+    return -(-(last + T.EDGE_KEEP) // T.SITE_WIDTH)
+
+
 def read_plan(plan_path, cdl_path=None):
     """Read a plan: gate columns from left to right, each naming the device in n_lower,
     p_lower, p_upper and n_upper (a pfet of two fingers fills both p strips), and the pins."""
@@ -189,11 +195,9 @@ def read_plan(plan_path, cdl_path=None):
         x0, x1 = (round(v * 1000) for v in spec["x"])
         placement.pins[name] = Pin(name, (x0, x1), round(spec["y"] * 1000))
 
-    width = placement.width
     if placement.sites > T.MAX_SITES:
         raise PlanError(f"{plan_path}: {placement.sites} sites is over the limit of {T.MAX_SITES}")
-    last = placement.contact_x(len(columns)) + 125
-    if last > width - T.EDGE_KEEP:
+    if placement.sites < sites_for(len(columns)):
         raise PlanError(f"{plan_path}: {len(columns)} columns need more than {placement.sites} sites")
     return placement
 

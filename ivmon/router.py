@@ -32,9 +32,9 @@ class Grid:
     the single net whose shapes are near it, or CROWDED when there are several."""
 
     def __init__(self, xs, ys, bounds):
+        # bounds: per layer, (x0, y0, x1, y1) that the wiring stays inside
         self.xs = np.asarray(xs)
         self.ys = np.asarray(ys)
-        self.bounds = bounds                        # per layer, (x0, y0, x1, y1) the wiring stays inside
         shape = (len(xs), len(ys))
         self.near = [np.full(shape, FREE, dtype=np.int32) for _ in range(2)]
         self.near_pad = {True: np.full(shape, FREE, dtype=np.int32),
@@ -42,7 +42,6 @@ class Grid:
         self.reserved = [np.full(shape, FREE, dtype=np.int32) for _ in range(2)]
         self.mcons = []                             # (x, y)
         self.net_ids = {}
-        self.shapes = {}                            # net -> list of Rect
 
         for layer in (LI1, MET1):
             half = HALF[layer]
@@ -83,8 +82,6 @@ class Grid:
     def add(self, rect):
         """Record a fixed or routed shape; rect.net None blocks every net."""
         net_id = None if rect.net is None else self.net_id(rect.net)
-        if rect.net is not None:
-            self.shapes.setdefault(rect.net, []).append(rect)
         if rect.layer == "mcon":
             self.mcons.append(((rect.x0 + rect.x1) // 2, (rect.y0 + rect.y1) // 2))
             return
