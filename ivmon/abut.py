@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 TOP = "ivmon_abutment"
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+NEIGHBOURS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__dfxtp_1")
 ORIENTATIONS = ("N", "FS", "FN", "S")
 HEIGHT = T.HEIGHT / 1000
 ROW = T.ROW / 1000
@@ -53,6 +54,44 @@ def kit_gds():
     return kit_file("libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
 
 
+def kit_lef():
+    return kit_file("libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
+
+
+def lef_widths(path, names):
+    """Width of each named macro from its SIZE, for macros one kit row tall with the origin at 0 0."""
+    if not path.is_file():
+        raise AbutError(f"kit LEF {path} not found")
+    wanted = set(names)
+    found = defaultdict(dict)
+    macro = None
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if len(words) == 2 and words[0] == "MACRO":
+            macro = words[1]
+        elif macro in wanted and words[:1] in (["SIZE"], ["ORIGIN"]):
+            pattern = r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;" if words[0] == "SIZE" else r"ORIGIN\s+(\S+)\s+(\S+)\s*;"
+            match = re.fullmatch(pattern, line.strip())
+            try:
+                found[macro][words[0]] = (float(match[1]), float(match[2]))
+            except (TypeError, ValueError):
+                raise AbutError(f"{path}:{number}: unreadable {words[0]} of {macro}: {line.strip()}") from None
+        elif words == ["END", macro]:
+            macro = None
+
+    widths = {}
+    for name in names:
+        if "SIZE" not in found.get(name, {}):
+            raise AbutError(f"{name}: kit LEF {path} has no macro of that name with a SIZE")
+        width, height = found[name]["SIZE"]
+        origin = found[name].get("ORIGIN", (0.0, 0.0))
+        if abs(height - ROW) > 1e-6 or any(abs(value) > 1e-6 for value in origin) or width <= 0:
+            raise AbutError(f"{name}: kit LEF gives SIZE {width:.3f} BY {height:.3f} at ORIGIN "
+                            f"{origin[0]:.3f} {origin[1]:.3f}, expected a row {ROW:.2f} um tall from the origin")
+        widths[name] = round(width, 3)
+    return widths
+
+
 # ARRAY
 
 def read_cell(path, name):
@@ -63,6 +102,17 @@ def read_cell(path, name):
         if cell.name == name:
             return cell
     raise AbutError(f"{name}: {path} holds no cell named {name}")
+
+
+def read_kit_cells(path, names):
+    if not path.is_file():
+        raise AbutError(f"kit GDS {path} not found")
+    library = gdstk.read_gds(str(path), unit=1e-6)
+    cells = {cell.name: cell for cell in library.cells if cell.name in names}
+    for name in names:
+        if name not in cells:
+            raise AbutError(f"{name}: kit GDS {path} holds no cell of that name")
+    return cells
 
 
 def outline(cell, height):
@@ -102,42 +152,67 @@ def place(cell, orientation, x, y, width, height):
     raise ValueError(orientation)
 
 
-def build_array(names, gds_dir, tap_gds):
-    """Every pair of cells in every pair of orientations, with a tap pair between junctions."""
+def build_array(names, gds_dir, kit_gds, kit_lef, neighbours=NEIGHBOURS):
+    """Every pair of cells in every pair of orientations, and every cell between stacks of each kit neighbour."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    tap = read_cell(tap_gds, TAP)
-    tap_width = outline(tap, ROW)
-    for dependency in [tap, *tap.dependencies(True)]:
-        library.add(dependency)
+    kit_names = list(dict.fromkeys([TAP, *neighbours]))
+    kit_widths = lef_widths(kit_lef, kit_names)
+    kit_cells = read_kit_cells(kit_gds, kit_names)
+
+    def add(cell, owner):
+        for dependency in [cell, *cell.dependencies(True)]:
+            if dependency.name in {other.name for other in library.cells}:
+                if library[dependency.name] is dependency:
+                    continue
+                raise AbutError(f"{owner}: cell name {dependency.name} is used twice")
+            library.add(dependency)
+
+    kit = {}
+    for name in kit_names:
+        add(kit_cells[name], name)
+        kit[name] = (kit_cells[name], kit_widths[name])
 
     cells = {}
     for name in names:
         cell = read_cell(gds_dir / f"{name}.gds", name)
         cells[name] = (cell, outline(cell, HEIGHT))
-        for dependency in [cell, *cell.dependencies(True)]:
-            if dependency.name in {other.name for other in library.cells}:
-                raise AbutError(f"{name}: cell name {dependency.name} is used twice")
-            library.add(dependency)
+        add(cell, name)
 
     top = library.new_cell(TOP)
 
-    def tap_pair(x, y):
-        top.add(place(tap, "N", x, y, tap_width, ROW))
-        top.add(place(tap, "FS", x, round(y + ROW, 3), tap_width, ROW))
-        return round(x + tap_width, 3)
+    def stack(name, x, y):
+        cell, width = kit[name]
+        top.add(place(cell, "N", x, y, width, ROW))
+        top.add(place(cell, "FS", x, round(y + ROW, 3), width, ROW))
+        return round(x + width, 3)
 
-    # ROWS
+    # PAIR ROWS
     # One row per cell pair and left orientation, holding the four right orientations.
     y = 0.0
     for left, right in itertools.combinations_with_replacement(names, 2):
         for left_orientation in ORIENTATIONS:
-            x = tap_pair(0.0, y)
+            x = stack(TAP, 0.0, y)
             for right_orientation in ORIENTATIONS:
                 for name, orientation in ((left, left_orientation), (right, right_orientation)):
                     cell, width = cells[name]
                     top.add(place(cell, orientation, x, y, width, HEIGHT))
                     x = round(x + width, 3)
-                x = tap_pair(x, y)
+                x = stack(TAP, x, y)
+            y = round(y + HEIGHT, 3)
+
+    # KIT NEIGHBOUR ROWS
+    # One row per cell and kit cell, the cell in each orientation with a stack of the kit cell at both sides.
+    # Taps frame every such block, so the far diffusion of a 29-site cell beside dfxtp_1 stays
+    # inside the 15 um latch-up reach of a tap.
+    for name in names:
+        cell, width = cells[name]
+        for neighbour in neighbours:
+            x = stack(TAP, 0.0, y)
+            for orientation in ORIENTATIONS:
+                x = stack(neighbour, x, y)
+                top.add(place(cell, orientation, x, y, width, HEIGHT))
+                x = stack(neighbour, round(x + width, 3), y)
+                x = stack(TAP, x, y)
             y = round(y + HEIGHT, 3)
     return library
 
@@ -338,7 +413,7 @@ def main(argv=None):
     out = Path(args.out)
 
     try:
-        library = build_array(names, Path(args.gds_dir), kit_gds())
+        library = build_array(names, Path(args.gds_dir), kit_gds(), kit_lef())
         out.mkdir(parents=True, exist_ok=True)
         gds = out / f"{tag}.gds"
         library.write_gds(str(gds))

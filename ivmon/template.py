@@ -27,6 +27,7 @@ PDIFF_EDGE = 1485            # p-diffusion starts here, 180 inside the n-well
 
 # COLUMNS
 GATE_PITCH = 480             # contacted gate pitch; 480 lets poly pads sit side by side
+PASSAGE = 240                # widening of a contact column, so that li1 clears the poly contacts beside it
 FIRST_GATE = 500             # first gate column, from the left cell edge
 EDGE_KEEP = 135              # diffusion keeps this far from a side edge (half of diff.space)
 
@@ -39,7 +40,9 @@ POLY_CONTACT_Y = 935
 NSDM_Y = (-190, 1015)
 PSDM_BOTTOM = 1355
 HVTP_BOTTOM = 1250
-NPC_Y = (750, 1120)
+# NPC reaches up to the kit cells' band (0.975 to 1.345) so that the union at a
+# junction with a kit cell is never narrower than npc.1 allows.
+NPC_Y = (750, 1345)
 
 # ROUTER GRID
 GRID_X = 120

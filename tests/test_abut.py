@@ -11,6 +11,7 @@ from ivmon import abut
 ROOT = Path(__file__).resolve().parent.parent
 PROBE = "abut_probe"
 WIDTH = 0.92
+KIT_WIDTHS = {"sky130_fd_sc_hd__inv_1": 1.38, "sky130_fd_sc_hd__nand2_1": 1.38, "sky130_fd_sc_hd__dfxtp_1": 7.36}
 
 
 def write_probe(folder, gap):
@@ -42,10 +43,10 @@ def rules_by_deck(stdout):
 
 def test_array_rows_are_framed_by_tap_pairs(tmp_path):
     write_probe(tmp_path, 0.3)
-    top = abut.build_array([PROBE], tmp_path, abut.kit_gds())[abut.TOP]
+    top = abut.build_array([PROBE], tmp_path, abut.kit_gds(), abut.kit_lef())[abut.TOP]
     taps = [ref for ref in top.references if ref.cell.name == abut.TAP]
     cells = [ref for ref in top.references if ref.cell.name == PROBE]
-    assert (len(cells), len(taps)) == (4 * 4 * 2, 4 * 5 * 2)
+    assert (len(cells), len(taps)) == (4 * 4 * 2 + 3 * 4, 4 * 5 * 2 + 3 * 5 * 2)
 
     def centre(ref):
         (x0, y0), (x1, y1) = ref.bounding_box()
@@ -62,6 +63,78 @@ def test_array_rows_are_framed_by_tap_pairs(tmp_path):
             assert (*lower[0].origin, lower[0].rotation, lower[0].x_reflection) == pytest.approx((x, y, 0, False))
             assert (*upper[0].origin, upper[0].rotation, upper[0].x_reflection) == \
                 pytest.approx((x, y + 5.44, 0, True))
+
+
+def test_kit_neighbour_rows(tmp_path):
+    write_probe(tmp_path, 0.3)
+    top = abut.build_array([PROBE], tmp_path, abut.kit_gds(), abut.kit_lef())[abut.TOP]
+
+    def key(name, x, y, rotation, reflection):
+        return name, round(x, 3), round(y, 3), round(rotation, 3), reflection
+
+    def centre_y(ref):
+        (_, y0), (_, y1) = ref.bounding_box()
+        return (y0 + y1) / 2
+
+    probe_origins = {"N": (0, 0, 0, False), "FS": (0, 5.44, 0, True),
+                     "FN": (WIDTH, 0, math.pi, True), "S": (WIDTH, 5.44, math.pi, False)}
+
+    # Pair rows come first, then one row per kit cell.
+    for row, (neighbour, kit_width) in enumerate(KIT_WIDTHS.items(), start=4):
+        y = row * 5.44
+        expected = []
+
+        def stack(name, x):
+            expected.extend([key(name, x, y, 0, False), key(name, x, y + 5.44, 0, True)])
+
+        x = 0.0
+        stack(abut.TAP, x)
+        x += 0.46
+        for dx, dy, rotation, reflection in probe_origins.values():
+            stack(neighbour, x)
+            expected.append(key(PROBE, x + kit_width + dx, y + dy, rotation, reflection))
+            stack(neighbour, x + kit_width + WIDTH)
+            stack(abut.TAP, x + 2 * kit_width + WIDTH)
+            x += 2 * kit_width + WIDTH + 0.46
+
+        placed = [key(ref.cell.name, *ref.origin, ref.rotation, ref.x_reflection)
+                  for ref in top.references if y < centre_y(ref) < y + 5.44]
+        assert sorted(placed) == sorted(expected), neighbour
+
+
+def write_lef(path, size="1.380 BY 2.720", origin="0.000 0.000"):
+    path.write_text(f"MACRO sky130_fd_sc_hd__nokit_1\n  ORIGIN {origin} ;\n  SIZE {size} ;\n"
+                    "END sky130_fd_sc_hd__nokit_1\n")
+
+
+def test_kit_widths_come_from_the_lef(tmp_path):
+    assert abut.lef_widths(abut.kit_lef(), [abut.TAP, *KIT_WIDTHS]) == {abut.TAP: 0.46, **KIT_WIDTHS}
+    write_lef(tmp_path / "kit.lef")
+    assert abut.lef_widths(tmp_path / "kit.lef", ["sky130_fd_sc_hd__nokit_1"]) == \
+        {"sky130_fd_sc_hd__nokit_1": 1.38}
+
+
+@pytest.mark.parametrize("size, origin, message", [
+    ("1.380 BY 2.721", "0.000 0.000", "expected a row"),
+    ("1.380 BY 2.719", "0.000 0.000", "expected a row"),
+    ("1.380 BY 2.720", "0.005 0.000", "expected a row"),
+    ("1.380 BY", "0.000 0.000", "unreadable SIZE"),
+    ("1.38O BY 2.720", "0.000 0.000", "unreadable SIZE"),
+])
+def test_garbled_kit_lef_stops(tmp_path, size, origin, message):
+    write_lef(tmp_path / "kit.lef", size, origin)
+    with pytest.raises(abut.AbutError, match=message):
+        abut.lef_widths(tmp_path / "kit.lef", ["sky130_fd_sc_hd__nokit_1"])
+
+
+def test_missing_kit_cell_stops(tmp_path):
+    write_probe(tmp_path, 0.3)
+    with pytest.raises(abut.AbutError, match="nokit_1: kit LEF .* no macro"):
+        abut.build_array([PROBE], tmp_path, abut.kit_gds(), abut.kit_lef(), ["sky130_fd_sc_hd__nokit_1"])
+    with pytest.raises(abut.AbutError, match="nokit_1: kit GDS .* no cell"):
+        abut.read_kit_cells(abut.kit_gds(), ["sky130_fd_sc_hd__nokit_1"])
+    with pytest.raises(abut.AbutError, match="kit LEF .* not found"):
+        abut.lef_widths(tmp_path / "absent.lef", [abut.TAP])
 
 
 @pytest.mark.parametrize("gap, caught", [(0.08, True), (0.085, False)])
