@@ -123,7 +123,8 @@ def draw(placement):
             x_contact = placement.contact_x(index)
             if neighbour is not None and neighbour.device.width < w:
                 # stop short of the narrower neighbour's poly end
-                reach = T.GATE_PITCH // 2 - R["poly.width"] // 2 - R["poly.to_diff"]
+                gap = abs(placement.gate_x(column + side) - x_contact)
+                reach = gap - R["poly.width"] // 2 - R["poly.to_diff"]
                 edges.append(x_contact + side * reach)
             else:
                 shift = PULL * contact.pull if contact is not None else 0
@@ -193,6 +194,22 @@ def draw(placement):
                 pads[(strip, index)] = pad
         if any(p is not None and p.net == "VPWR" for p in (low, up)):
             layout.add(mcon(placement.contact_x(index), T.VPWR_RAIL, "VPWR"))
+    # n and p contacts of one net at a passage are strapped across the channel
+    for index in placement.passages:
+        for n_strip, p_strip in (("n_lower", "p_lower"), ("n_upper", "p_upper")):
+            n_pad = pads.get((n_strip, index))
+            p_pad = pads.get((p_strip, index)) or pads.get(("p_lower", index))
+            if n_pad is None or p_pad is None or n_pad.net != p_pad.net or n_pad.net in SUPPLIES:
+                continue
+            low, high = (p_pad, n_pad) if _is_upper(n_strip) else (n_pad, p_pad)
+            # a pad pulled toward its gate at a diffusion break would bring the strap too
+            # near the poly contact there, so the strap keeps to the contact column
+            middle = placement.contact_x(index)
+            x0 = max(low.x0, high.x0, middle - R["li.width"] // 2)
+            x1 = min(low.x1, high.x1, middle + R["li.width"] // 2)
+            if x1 - x0 >= R["li.width"] and high.y0 > low.y1:
+                layout.add(Rect("li1", x0, low.y1, x1, high.y0, n_pad.net))
+
     for pad in pads.values():
         layout.add(pad)
 

@@ -58,6 +58,7 @@ class Placement:
     bridges: list = field(default_factory=list)     # (strip, index) of empty slots crossed by diffusion
     pieces: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
+    passages: tuple = ()        # contact indices widened so that li1 crosses the channels there
     subckt: object = None
 
     @property
@@ -65,10 +66,13 @@ class Placement:
         return T.width_of(self.sites)
 
     def gate_x(self, column):
-        return T.FIRST_GATE + column * T.GATE_PITCH
+        wider = sum(1 for index in self.passages if index <= column)
+        return T.FIRST_GATE + column * T.GATE_PITCH + wider * T.PASSAGE
 
     def contact_x(self, index):
-        return T.FIRST_GATE + index * T.GATE_PITCH - T.GATE_PITCH // 2
+        wider = sum(1 for passage in self.passages if passage < index)
+        middle = T.PASSAGE // 2 if index in self.passages else 0
+        return T.FIRST_GATE + index * T.GATE_PITCH - T.GATE_PITCH // 2 + wider * T.PASSAGE + middle
 
 
 def _orient(slots, strip, plan_path):
@@ -119,9 +123,9 @@ def _orient(slots, strip, plan_path):
             k = back[c][k] if back[c][k] is not None else 0
 
 
-def sites_for(columns):
-    """Fewest sites that hold this many gate columns, diffusion keeping clear of both edges."""
-    last = T.FIRST_GATE + columns * T.GATE_PITCH - T.GATE_PITCH // 2 + 125
+def sites_for(columns, passages=0):
+    """Fewest sites that hold this many gate columns and passages, diffusion keeping clear of both edges."""
+    last = T.FIRST_GATE + columns * T.GATE_PITCH - T.GATE_PITCH // 2 + passages * T.PASSAGE + 125
     return -(-(last + T.EDGE_KEEP) // T.SITE_WIDTH)
 
 
@@ -142,6 +146,11 @@ def read_plan(plan_path, cdl_path=None):
     if not columns:
         raise PlanError(f"{plan_path}: no [[column]] entries")
     placement = Placement(cell, int(plan["sites"]), len(columns), subckt=subckt)
+    passages = plan.get("passages", [])
+    if (not isinstance(passages, list) or not all(isinstance(k, int) and 0 < k < len(columns) for k in passages)
+            or len(set(passages)) != len(passages)):
+        raise PlanError(f"{plan_path}: passages must be distinct contact indices between 1 and {len(columns) - 1}")
+    placement.passages = tuple(sorted(passages))
 
     # FINGERS
     used = {}
@@ -197,8 +206,9 @@ def read_plan(plan_path, cdl_path=None):
 
     if placement.sites > T.MAX_SITES:
         raise PlanError(f"{plan_path}: {placement.sites} sites is over the limit of {T.MAX_SITES}")
-    if placement.sites < sites_for(len(columns)):
-        raise PlanError(f"{plan_path}: {len(columns)} columns need more than {placement.sites} sites")
+    if placement.sites < sites_for(len(columns), len(placement.passages)):
+        raise PlanError(f"{plan_path}: {len(columns)} columns and {len(placement.passages)} passages need more "
+                        f"than {placement.sites} sites")
     return placement
 
 

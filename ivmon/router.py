@@ -37,8 +37,7 @@ class Grid:
         self.ys = np.asarray(ys)
         shape = (len(xs), len(ys))
         self.near = [np.full(shape, FREE, dtype=np.int32) for _ in range(2)]
-        self.near_pad = {True: np.full(shape, FREE, dtype=np.int32),
-                         False: np.full(shape, FREE, dtype=np.int32)}
+        self.near_pad = np.full(shape, FREE, dtype=np.int32)
         self.reserved = [np.full(shape, FREE, dtype=np.int32) for _ in range(2)]
         self.mcons = []                             # (x, y)
         self.net_ids = {}
@@ -49,12 +48,11 @@ class Grid:
             x_ok = (self.xs - half >= box[0]) & (self.xs + half <= box[2])
             y_ok = (self.ys - half >= box[1]) & (self.ys + half <= box[3])
             self.near[layer][~np.outer(x_ok, y_ok)] = CROWDED
-        for horizontal in (True, False):
-            pad = mcon_pad(0, 0, horizontal=horizontal)
-            box = bounds["met1"]
-            x_ok = (self.xs + pad.x0 >= box[0]) & (self.xs + pad.x1 <= box[2])
-            y_ok = (self.ys + pad.y0 >= box[1]) & (self.ys + pad.y1 <= box[3])
-            self.near_pad[horizontal][~np.outer(x_ok, y_ok)] = CROWDED
+        pad = mcon_pad(0, 0)
+        box = bounds["met1"]
+        x_ok = (self.xs + pad.x0 >= box[0]) & (self.xs + pad.x1 <= box[2])
+        y_ok = (self.ys + pad.y0 >= box[1]) & (self.ys + pad.y1 <= box[3])
+        self.near_pad[~np.outer(x_ok, y_ok)] = CROWDED
 
     def net_id(self, net):
         if net not in self.net_ids:
@@ -88,9 +86,8 @@ class Grid:
         layer = LAYER_NAME.index(rect.layer)
         self._mark(self.near[layer], rect, HALF[layer], HALF[layer], SPACE[layer], net_id)
         if layer == MET1:
-            for horizontal, array in self.near_pad.items():
-                pad = mcon_pad(0, 0, horizontal=horizontal)
-                self._mark(array, rect, pad.x1, pad.y1, SPACE[MET1], net_id)
+            pad = mcon_pad(0, 0)
+            self._mark(self.near_pad, rect, pad.x1, pad.y1, SPACE[MET1], net_id)
 
     def keep_out(self, layer_name, rect):
         """Block a region of a layer for every net, as if a shape of no net stood there."""
@@ -104,23 +101,6 @@ class Grid:
                 block = array[max(i - 1, 0):i + 2, max(j - 2, 0):j + 3]
                 block[block == FREE] = net_id
                 block[(block != net_id) & (block != FREE)] = CROWDED
-
-    def open_to(self, layer, i, j, net_id):
-        value = self.near[layer][i, j]
-        return value == FREE or value == net_id
-
-    def via_open(self, i, j, net_id):
-        if not self.open_to(LI1, i, j, net_id):
-            return None
-        x, y = self.xs[i], self.ys[j]
-        for mx, my in self.mcons:
-            if abs(mx - x) < MCON_PITCH and abs(my - y) < MCON_PITCH:
-                return None
-        for horizontal in (True, False):
-            value = self.near_pad[horizontal][i, j]
-            if value == FREE or value == net_id:
-                return horizontal
-        return None
 
 
 def nodes_inside(grid, layer, rect):
@@ -197,10 +177,7 @@ def _via_mask(grid, net_id):
     x = grid.xs[:, None]
     y = grid.ys[None, :]
     mask = (grid.near[LI1] == FREE) | (grid.near[LI1] == net_id)
-    pad = np.zeros_like(mask)
-    for array in grid.near_pad.values():
-        pad |= (array == FREE) | (array == net_id)
-    mask &= pad
+    mask &= (grid.near_pad == FREE) | (grid.near_pad == net_id)
     for mx, my in grid.mcons:
         mask &= ~((np.abs(x - mx) < MCON_PITCH) & (np.abs(y - my) < MCON_PITCH))
     return mask
@@ -326,11 +303,12 @@ def _shapes(grid, net, nodes, vias):
             if (layer, i + di, j + dj) in nodes:
                 xb, yb = int(grid.xs[i + di]), int(grid.ys[j + dj])
                 shapes.append(Rect(LAYER_NAME[layer], x - half, y - half, xb + half, yb + half, net))
+    # Every pad lies along x. An upright pad reaches 145 nm up and down and would come too
+    # close to another net's wire one track away, which the reach above allows.
     for i, j in vias:
         x, y = int(grid.xs[i]), int(grid.ys[j])
-        horizontal = grid.via_open(i, j, grid.net_id(net))
         shapes.append(mcon(x, y, net))
-        shapes.append(mcon_pad(x, y, net, horizontal=horizontal is not False))
+        shapes.append(mcon_pad(x, y, net))
     return shapes
 
 
