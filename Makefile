@@ -8,12 +8,13 @@ GENERATOR := $(wildcard ivmon/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/ivmon_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+FUNCTION_CELLS := tdff_1 errsticky4_1
 
 # Each stage prints its wall time, which CI reads against its budget.
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup gds lef extract abutment unit check test clean
+.PHONY: all setup gds lef extract abutment unit function check test clean
 
 all: setup
 	@$(call timed,cells,$(MAKE) --no-print-directory gds extract)
@@ -47,11 +48,16 @@ abutment: gds
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# a cell without a plan has no netlist yet, and the bench fails it by name
+function: $(filter $(EXTRACTED),$(FUNCTION_CELLS:%=build/extracted/%.spice))
+	$(PYTHON) benches/function/run_function.py
+
 check: gds extract
 	signoff run signoff/ivmon.toml
 
 test: gds extract
 	@$(call timed,unit tests,$(MAKE) --no-print-directory unit)
+	@$(call timed,function benches,$(MAKE) --no-print-directory function)
 	@$(call timed,abutment,$(MAKE) --no-print-directory abutment)
 	@$(call timed,sign-off,$(MAKE) --no-print-directory check)
 

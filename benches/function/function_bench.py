@@ -1,0 +1,323 @@
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+REPO = Path(__file__).resolve().parents[2]
+MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+
+VDD = 1.28
+RAMP = 50e-12               # 0 to 100 %, on every input
+LOAD = 5e-15                # on every output
+SETUP = 200e-12             # outputs are sampled this long before a rising CLK edge
+HIGH, LOW = 0.8 * VDD, 0.2 * VDD
+MIN_POINTS = 20
+CORNERS = {"tt_025C_1v28": ("tt", 25), "ss_n40C_1v28": ("ss", -40)}
+LOG_ERRORS = re.compile(r"error|aborted|too small|singular|unknown|could not find|no such|cannot|fatal", re.I)
+
+# The kit expects HSPICE compatibility for its nf and w handling.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+class Failure(Exception):
+    pass
+
+
+# NETLIST
+def convert(cdl, target):
+    """Write the CDL's M devices as instances of the kit subcircuits."""
+    lines = []
+    for text in cdl.read_text().splitlines():
+        fields = text.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].upper()
+        if keyword in (".SUBCKT", ".ENDS"):
+            lines.append(text.strip())
+            continue
+        if keyword[0] != "M" or len(fields) < 6:
+            raise Failure(f"{cdl}: cannot convert '{text.strip()}'")
+        name, drain, gate, source, bulk, model, *params = fields
+        try:
+            values = dict(param.lower().split("=", 1) for param in params)
+            width, length, count = float(values["w"]), float(values["l"]), int(values.get("m", "1"))
+        except (KeyError, ValueError):
+            raise Failure(f"{cdl}: {name} needs plain w, l (microns) and an integer m") from None
+
+        # The kit subcircuits take m as the finger count and default the junctions to zero, so
+        # each finger gets 0.29 um of diffusion on both sides, as the extracted fingers have.
+        area, perimeter = width * 0.29, 2 * (width + 0.29)
+        lines.append(f"x{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{model} w={width:g} l={length:g} "
+                     f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g} m={count}")
+    target.write_text("\n".join(lines) + "\n")
+
+
+def prepare(run, cell, ports, netlist=None, cdl=None):
+    """Fill the run folder with the .spiceinit and CELL.spice, from the extracted netlist or the CDL."""
+    run.mkdir(parents=True, exist_ok=True)
+    (run / ".spiceinit").write_text(SPICEINIT)
+    target = run / f"{cell}.spice"
+    if cdl is not None:
+        if not cdl.is_file():
+            raise Failure(f"no schematic {cdl}")
+        convert(cdl, target)
+    else:
+        if not netlist.is_file():
+            raise Failure(f"no netlist {netlist}")
+        target.write_text(netlist.read_text())
+    header = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", target.read_text(), re.I | re.M)
+    if not header or header.group(1) != cell:
+        raise Failure(f"{netlist or cdl} has no .subckt {cell}")
+    if header.group(2).split() != list(ports):
+        raise Failure(f"{netlist or cdl}: ports {header.group(2).split()}, expected {list(ports)}")
+    return target
+
+
+# STIMULUS
+def pwl(start, events):
+    """Source text for a logic input that starts at `start` and takes each (50 % time, level)."""
+    level = start
+    points = [(0.0, level)]
+    for time, new in sorted(events):
+        if time - RAMP / 2 <= points[-1][0]:
+            raise Failure(f"input events at {time * 1e9:.3f} ns overlap")
+        if new != level:
+            points += [(time - RAMP / 2, level), (time + RAMP / 2, new)]
+            level = new
+    return "pwl(" + " ".join(f"{time:.12g} {value * VDD:g}" for time, value in points) + ")"
+
+
+class Session:
+    """One ngspice in pipe mode, which keeps the kit models loaded from run to run."""
+
+    def __init__(self, run, deck):
+        self.log_path = run / "session.log"
+        self.log = self.log_path.open("w")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p"], cwd=run, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        except FileNotFoundError:
+            self.log.close()
+            raise Failure("ngspice is not installed") from None
+        self.commands = 0
+        try:
+            self.command([f"source {deck}", "set wr_singlescale", "set wr_vecnames"], f"loading {deck}")
+        except Failure:
+            self.close()
+            raise
+
+    def command(self, lines, what):
+        self.commands += 1
+        marker = f"ivmon_done_{self.commands}"
+        try:
+            self.process.stdin.write("\n".join(lines + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise Failure(f"ngspice has quit before {what}, see {self.log_path}") from None
+        output = []
+        for line in self.process.stdout:
+            if line.strip() == marker:
+                break
+            output.append(line)
+        else:
+            marker = None
+        text = "".join(output)
+        self.log.write(text)
+        self.log.flush()
+        check_log(0, text, self.log_path)
+        if marker is None:
+            raise Failure(f"ngspice quit during {what}, see {self.log_path}")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.log.write(self.process.stdout.read())
+            self.process.wait()
+        self.log.close()
+        return self.process.returncode
+
+
+@dataclass
+class Bench:
+    cell: str
+    corner: str
+    run: Path
+    pins: tuple                 # instance pins in port order
+    outputs: tuple              # pins that get the load
+    step: float
+    max_step: float
+    runs: int = 0
+    session: Session = None
+    sources: tuple = ()
+
+    def deck(self, name, sources, stop, probes):
+        process, temperature = CORNERS[self.corner]
+        circuit = [f"* {self.cell} function bench, {name}, {self.corner}",
+                   f".lib {MODELS} {process}", f".include {self.cell}.spice", f".temp {temperature}",
+                   f"vpwr vpwr 0 {VDD}", "vgnd vgnd 0 0",
+                   f"xdut {' '.join(self.pins)} {self.cell}"]
+        circuit += [f"v{pin} {pin} 0 {pwl(*events)}" for pin, events in sources.items()]
+        circuit += [f"c{pin} {pin} 0 {LOAD:g}" for pin in self.outputs]
+        control = [".control", "set wr_singlescale", "set wr_vecnames", self.analysis(stop), self.write(name, probes),
+                   ".endc"]
+        return circuit, control
+
+    def analysis(self, stop):
+        return f"tran {self.step:g} {stop:.12g} 0 {self.max_step:g}"
+
+    def write(self, name, probes):
+        return f"wrdata {name}.txt " + " ".join(f"v({probe})" for probe in probes)
+
+    def simulate(self, name, sources, stop, probes, fresh=False):
+        """One transient with ideal logic sources, as {"time": ..., probe: ...} up to `stop`.
+
+        Runs share the session's ngspice, whose sources are altered from run to run. A fresh run
+        starts its own ngspice in batch mode. Either way the run's deck is left as NAME.sp.
+        """
+        self.runs += 1
+        circuit, control = self.deck(name, sources, stop, probes)
+        (self.run / f"{name}.sp").write_text("\n".join(circuit + control + [".end"]) + "\n")
+        output = self.run / f"{name}.txt"
+        output.unlink(missing_ok=True)
+        if fresh:
+            try:
+                result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.run, capture_output=True, text=True)
+            except FileNotFoundError:
+                raise Failure("ngspice is not installed") from None
+            log = self.run / f"{name}.log"
+            log.write_text(result.stdout + result.stderr)
+            check_log(result.returncode, result.stdout + result.stderr, log)
+            return load_waves(output, probes, stop)
+
+        if self.session is None:
+            (self.run / "session.sp").write_text("\n".join(circuit + [".end"]) + "\n")
+            self.session, self.sources = Session(self.run, "session.sp"), tuple(sources)
+        elif tuple(sources) != self.sources:
+            raise Failure(f"{name} drives {tuple(sources)}, the session {self.sources}")
+        alter = [f"alter @v{pin}[pwl] = [ {pwl(*events)[4:-1]} ]" for pin, events in sources.items()]
+        self.session.command(alter + [self.analysis(stop), self.write(name, probes), "destroy all"], name)
+        return load_waves(output, probes, stop)
+
+    def close(self):
+        if self.session is not None:
+            returncode = self.session.close()
+            self.session = None
+            if returncode != 0:
+                raise Failure(f"ngspice quit with {returncode}, see {self.run / 'session.log'}")
+
+
+def check_log(returncode, text, log):
+    problems = [line.strip() for line in text.splitlines() if LOG_ERRORS.search(line)]
+    if returncode != 0 or problems:
+        raise Failure(f"ngspice failed (exit {returncode}{', ' + problems[0] if problems else ''}), see {log}")
+
+
+def load_waves(path, probes, stop):
+    if not path.is_file():
+        raise Failure(f"no waveform data {path}")
+    lines = path.read_text().splitlines()
+    expected = ["time"] + [f"v({probe})" for probe in probes]
+    if not lines or lines[0].split() != expected:
+        raise Failure(f"{path}: header {lines[0].split() if lines else 'missing'}, expected {expected}")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:]], ndmin=2)
+    except ValueError as error:
+        raise Failure(f"{path}: unreadable line ({error})") from None
+    if len(data) < MIN_POINTS or data.shape[1] != len(expected):
+        raise Failure(f"{path}: {len(data)} rows of {data.shape[1] if data.size else 0} columns, "
+                      f"expected at least {MIN_POINTS} of {len(expected)}")
+    if not np.isfinite(data).all() or np.any(np.diff(data[:, 0]) <= 0):
+        raise Failure(f"{path}: values that are not finite or times that do not increase")
+    if data[-1, 0] < stop * (1 - 1e-6):
+        raise Failure(f"{path}: data ends at {data[-1, 0] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    waves = {probe: data[:, index + 1] for index, probe in enumerate(probes)}
+    waves["time"] = data[:, 0]
+    return waves
+
+
+# MEASUREMENT
+def crossing(waves, node, rising, after, before=np.inf, level=VDD / 2):
+    """First time after `after` and before `before` that `node` passes `level` in the given direction."""
+    time, value = waves["time"], waves[node] - level
+    step = (value[:-1] < 0) & (value[1:] >= 0) if rising else (value[:-1] > 0) & (value[1:] <= 0)
+    for index in np.flatnonzero(step & (time[1:] > after) & (time[:-1] < before)):
+        moment = time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+        if after < moment < before:
+            return float(moment)
+    raise Failure(f"{node} does not {'rise' if rising else 'fall'} through {level:.3f} V "
+                  f"between {after * 1e9:.3f} and {min(before, waves['time'][-1]) * 1e9:.3f} ns")
+
+
+def sample(waves, node, time):
+    if not waves["time"][0] <= time <= waves["time"][-1]:
+        raise Failure(f"{node} has no data at {time * 1e9:.3f} ns")
+    return float(np.interp(time, waves["time"], waves[node]))
+
+
+def level(waves, node, time):
+    """Logic level of `node` at `time`, None between 20 and 80 % of VDD."""
+    value = sample(waves, node, time)
+    if value >= HIGH:
+        return 1
+    if value <= LOW:
+        return 0
+    return None
+
+
+def logic(waves, node, time):
+    """Logic level of `node` at `time`; a value between 20 and 80 % of VDD fails."""
+    value = level(waves, node, time)
+    if value is None:
+        raise Failure(f"{node} is {sample(waves, node, time):.3f} V at {time * 1e9:.3f} ns, neither high nor low")
+    return value
+
+
+def span(waves, node, start, end):
+    """Least and greatest value of `node` from `start` to `end`, both ends included."""
+    inside = (waves["time"] > start) & (waves["time"] < end)
+    values = np.concatenate(([sample(waves, node, start)], waves[node][inside], [sample(waves, node, end)]))
+    return float(values.min()), float(values.max())
+
+
+def rising_edges(waves, count, node="clk"):
+    edges = []
+    for _ in range(count):
+        edges.append(crossing(waves, node, True, edges[-1] if edges else 0.0))
+    return edges
+
+
+# SEARCH
+def bisect(detect, caught, missed, steps):
+    """Last caught and first missed offset after `steps` halvings of the bracket (caught, missed).
+
+    The ends may come in either order. detect(offset) returns (caught, measured offset), and both
+    ends are simulated first, so a bracket that does not contain the edge fails.
+    """
+    if steps < 1 or caught == missed:
+        raise Failure(f"bisection needs a bracket of two offsets and at least one step")
+    caught_run, missed_run = detect(caught), detect(missed)
+    if not caught_run[0] or missed_run[0]:
+        raise Failure(f"the edge is outside the bracket: {'caught' if caught_run[0] else 'missed'} at "
+                      f"{caught * 1e12:+.1f} ps, {'caught' if missed_run[0] else 'missed'} at {missed * 1e12:+.1f} ps")
+    for _ in range(steps):
+        middle = (caught + missed) / 2
+        run = detect(middle)
+        if run[0]:
+            caught, caught_run = middle, run
+        else:
+            missed, missed_run = middle, run
+    return (caught, caught_run[1]), (missed, missed_run[1])
+
+
+def confirm(detect, inside, outside):
+    """Fresh runs just inside and just outside an edge must be caught and missed."""
+    caught, missed = detect(inside)[0], detect(outside)[0]
+    if not caught or missed:
+        raise Failure(f"confirmation disagrees: {'caught' if caught else 'missed'} at {inside * 1e12:+.1f} ps "
+                      f"inside the edge, {'caught' if missed else 'missed'} at {outside * 1e12:+.1f} ps outside")
