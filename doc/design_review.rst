@@ -1,34 +1,203 @@
+Design review table
+===================
+
+This is the library's review table. It holds every failing case raised against the design,
+with its severity, its fix and the test or run that covers it. The rows come from the design
+review of the library architecture (R1 to R9), the review of the revision after edff_1 (F1 to
+F4) and the second review of the plan (C1 to C5, whose runs are given below). Every fix is part
+of the Ivmon library architecture.
+
+F1 to F4 keep the severity that their review gave them. The other rows are rated by one rule.
+A row is high where a sign-off check, the block flow, the CI budget or a user's timing would
+fail, or where such a failure would pass unseen. It is medium where a figure or model would
+mislead while every check passes.
+
+Where the part that covers a row is not built yet, the cover names that part and its row in
+``signoff/pending``, and the row is open until the part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Finding
+     - Severity
+     - Fix
+     - Cover
+   * - R1. Pin access judged at one track phase
+     - high
+     - ``ivmon.pinaccess`` counts the met1 track crossings of each pin at all 17 x phases in
+       N and FS, and fails a pin with fewer than two at its worst phase.
+     - Covered. ``tests/test_pinaccess.py`` checks a pin that passes at every phase
+       (``test_long_bar_passes_at_every_phase``), a pin short at one phase
+       (``test_one_short_phase_fails``), the worst count in either order
+       (``test_worst_takes_lower_count_in_either_order``), met1 obstacles 0.13 and 0.14 um from
+       the via pad, li1 obstacles 0.16 and 0.17 um from the mcon and a pad on the VGND rail
+       (``test_spacing_limits``), a met1 obstacle just too close in x
+       (``test_met1_obstacle_beside_the_pad_in_x``) and unreadable LEF files
+       (``test_unreadable_lef_stops``). ``tests/test_width.py::test_cell_lef`` runs it on every
+       committed cell LEF.
+   * - R2. Load index too narrow or flat
+     - high
+     - index_2 runs from the four-copy load to the larger of ten times that load and the kit's
+       largest load index for the flop of the same drive at that corner. The characteriser
+       stops on a repeated index.
+     - Open. The characteriser and its test with a repeated index point
+       (``library:characterise:nldm``).
+   * - R3. First slew point out of reach for heavy pins
+     - high
+     - index_1 starts at the edge the bare driver chain gives into the heaviest input of the
+       library. The characteriser stops, and never clamps, when a target slew cannot be
+       reached.
+     - Open. The characteriser (``library:characterise:nldm``).
+   * - R4. Detector checks searched on Q
+     - high
+     - edff setup_falling and hold_falling and tdff hold_rising are searched on ERR and equal
+       the window's closing edge. The block flow repairs these holds at a stated clock period.
+     - Open. The window characterisation (``library:characterise:window``) and the block's
+       hold repair (``library:block:pipe_err``).
+   * - R5. Liberty function cannot express tdff and cnff detection
+     - high
+     - edff keeps a CLK-enabled latch as its second state group. tdff and cnff use an ff on
+       CLK with next_state D, so ERR stays low in slow vectors as in the real cell, and
+       detection is carried by the window attributes and benches. ERR arcs that slow vectors
+       cannot reach are characterised from a late D transition.
+     - Partly run. The edff_1 stub passed logic and the function checks of liberty (see R5
+       run on the edff_1 stub). The tdff_1 stub showed the fault as the review predicted:
+       ``signoff``'s logic check cannot exercise tdff_1's ERR from slow vectors, so that item
+       stays open (``ivmon:logic:tdff_1/*``) and the function bench of tdff_1
+       (``make function``) drives ERR with late D transitions instead (see R5 runs on the
+       tdff_1 and errsticky4_1 stubs). The cnff_1 stub waits for cnff_1
+       (``library:cell:cnff_1``), open.
+   * - R6. window_halved cannot fail its row
+     - high
+     - The fault moves tdff_1's closing edge halfway to its opening edge in the lib/ files of
+       the fault's copy, and names spec:tdff_1_quiet_outside_close.
+     - Open. The fault on tdff_1 (``library:fault:window_halved``).
+   * - R7. Cells wider than 29 sites cannot be placed
+     - high
+     - The template limits cells to 29 sites (13.34 um). The sizing study reports any balance
+       given up for width.
+     - Covered. ``ivmon.template.MAX_SITES`` is 29 and ``ivmon.place`` refuses a plan over it.
+       ``tests/test_width.py`` passes 29 sites (``test_29_sites_pass``), fails 30 sites and a
+       width off the 0.46 um grid (``test_bad_outline_fails``) and checks every committed cell
+       LEF (``test_cell_lef``). edff_1 is 26 sites, tdff_1 29 and errsticky4_1 27.
+   * - R8. Whole-check pending rows hide central-cell failures
+     - high
+     - Pending rows name only the items that still fail once their part lands, and no row
+       covers a central cell once its issue is closed. The block uses exactly the library's
+       cell list.
+     - Covered for ``signoff/pending``, which lists items and not whole checks. These are
+       logic and arcs of each drawn cell for its missing Liberty, the window rows per cell, the routed
+       block's run and the abutment rows of the tool fault. A row under which nothing fails
+       must be removed, so ``ivmon:goals`` and ``ivmon:faults`` of the locked list are not in
+       the project's copy. The block part is open (``library:block:pipe_err``).
+   * - R9. Characterisation far over budget
+     - high
+     - ``alter`` instead of reset, time steps from the edge rate, bracketed searches of about
+       six steps and cut-down load copies. The stage budget is set again from the first cell
+       timed at both corners on 2 cores.
+     - Open. The characteriser, timed at both corners on 2 cores
+       (``library:characterise:nldm``).
+   * - F1. The tt hold corner cannot load
+     - high
+     - The platform copy prunes the ss Liberty to one explicit list that includes the flow's
+       own cells (or empties the adder map). Our characteriser writes tt for exactly that list
+       with the kit's ss indices, and a test checks that both corners name the same cells.
+     - Open. The tt Liberty of the kit cells comes with the characteriser
+       (``library:characterise:nldm``) and the pruned platform copy with the block
+       (``library:block:pipe_err``). The test that both corners name the same cells is not
+       written yet and has no row of its own in ``signoff/pending``.
+   * - F2. Characterisation over budget
+     - high
+     - Transients start from .ic values, and every arc that one transient shows is taken from
+       it. The characteriser reports transients and seconds a transient per cell and corner,
+       against a target of 0.34 s a transient. CI still characterises every cell.
+     - Open. The characteriser and its timing report (``library:characterise:nldm``).
+   * - F3. Timed detector of tdff and cnff a cycle early
+     - medium
+     - cnff is modelled with a second register sampling D through a transport delay, and tdff
+       with a flag latched at the edge for changes in [open, 0) and ERR set for changes in
+       (0, close]. Neither has a notifier on Q or ERR, and the tests judge ERR at the next
+       sampling edge.
+     - Open. The generated Verilog models and their tests
+       (``library:view:verilog_specify``).
+   * - F4. cnff does not fit 29 sites as sized
+     - medium
+     - The placement search runs on draft schematics before a cell is drawn, delay elements use
+       series stacks of minimum-length devices until long channels are drawn, and the
+       generator's routing capacity is part of the cell work. A cell that does not fit is
+       redesigned, never split.
+     - Partly covered. The placement search (``python -m ivmon.plansearch CELL``) writes the
+       plan file ``cells/CELL.toml``, whose first line gives the command. It now places the
+       pins with the devices, widens contact columns into passages for li1 straps across the
+       channels, and moves pins before it adds columns. tdff_1 (48 devices) routes in 25
+       columns with 3 passages, 29 sites, and errsticky4_1 (40 devices) in 23 columns with 3
+       passages, 27 sites (see F4 runs). cnff_1 is open (``library:cell:cnff_1``).
+   * - C1. Falling-edge hold checked one cycle early
+     - high
+     - edff's falling-edge checks carry ``set_multicycle_path -setup 2 -through`` the D pin
+       with ``-fall_to`` the clock and the default hold, in the block's SDC and the shipped
+       SDC.
+     - Open. The block's SDC and a short path that must violate hold
+       (``library:block:pipe_err``). The shipped SDC has no row of its own in
+       ``signoff/pending``. Run ``benches/review/sta/run.sh``.
+   * - C2. Hold repaired at the slow corner only
+     - high
+     - tt_025C_1v28 is a hold corner too, with the kit cells characterised there by our
+       characteriser. The SDC states a high phase that meets setup and hold at both corners.
+     - Open. The block (``library:block:pipe_err``) and the kit cells' tt Liberty
+       (``library:characterise:nldm``). Run ``benches/review/run_hold_path_ratio.sh``.
+   * - C3. One window figure for both D directions
+     - high
+     - The window attributes are given for a rising and a falling D apart. The bench runs both
+       directions and prints the lowest flag of the inside points and the highest of the
+       outside points.
+     - Open. The window characterisation (``library:characterise:window``) and the window
+       benches (``library:bench:window``). Run
+       ``python3 benches/review/run_window_direction.py``.
+   * - C4. tdff and cnff Verilog models never raise ERR
+     - medium
+     - tdff and cnff models keep the Liberty function for logic and add a timed detector whose
+       window comes from the Liberty attributes, tested with one D change inside the window and
+       one outside.
+     - Open. The generated Verilog models (``library:view:verilog_specify``). There is no run,
+       because the case follows from the way the plan builds the models.
+   * - C5. D to ERR timed in the wrong cycle
+     - high
+     - Ordinary D to ERR paths are cut, and each ERR to collector path carries
+       ``set_max_delay`` of the period less the window's closing time and the D to ERR delay.
+     - Open. The block's SDC (``library:block:pipe_err``). The shipped SDC has no row of its
+       own in ``signoff/pending``. Run ``benches/review/sta/run.sh``.
+
 Second review of the plan
-=========================
+-------------------------
 
 A second reading of the architecture raised five cases against the timing of edff, tdff and
 cnff. We ran the shortest simulation or timing run that could show each one. Four of them
-showed the fault, and the fifth holds by the way the plan builds the Verilog models. None
-of the parts they concern (the characteriser, the window bench, the generated Verilog, the
-block and its SDC) exists yet, so the rule for each part is written below and in that part's
-row of ``signoff/pending``, where it stays until the part lands.
+showed the fault, and the fifth holds by the way the plan builds the Verilog models. The runs
+can be repeated from the repository root:
 
-The runs can be repeated from the repository root:
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
 
-============================================  ==================================================
-Command                                       What it runs
-============================================  ==================================================
-``benches/review/sta/run.sh``                 OpenSTA on a small netlist of kit flops around
-                                              edff_1, with the edff_1 Liberty stub, at ss_n40C_1v28
-``benches/review/run_hold_path_ratio.sh``     ngspice, one hold-padding path of kit cells at both
-                                              corners
-``python3 benches/review/run_window_direction.py``
-                                              ngspice on edff_1 at both corners, window closing
-                                              edge per D direction; ``--netlist
-                                              build/extracted/edff_1.spice`` for the layout
-============================================  ==================================================
+   * - Command
+     - What it runs
+   * - ``benches/review/sta/run.sh``
+     - OpenSTA on a small netlist of kit flops around edff_1, with the edff_1 Liberty stub, at
+       ss_n40C_1v28
+   * - ``benches/review/run_hold_path_ratio.sh``
+     - ngspice, one hold-padding path of kit cells at both corners
+   * - ``python3 benches/review/run_window_direction.py``
+     - ngspice on edff_1 at both corners, window closing edge per D direction
+       (``--netlist build/extracted/edff_1.spice`` for the layout)
 
-The figures below are those printed by these commands at commit 7d84999. The Liberty
-stub's delays are placeholders, so the timing runs show the effect and its size, not
-datasheet values.
+The figures below are those printed by these commands at commit 7d84999. The Liberty stub's
+delays are placeholders, so the timing runs show the effect and its size, not datasheet
+values.
 
-1. Falling-edge hold checked one cycle early
---------------------------------------------
+C1. Falling-edge hold checked one cycle early
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 OpenSTA pairs a falling-edge check with the next falling edge for setup and with the one a
 cycle earlier for hold. With a 10 ns clock and a 5 ns high phase, a short path into edff's D
@@ -42,11 +211,8 @@ short path now violates (-2.77 ns). ``-hold 1`` would move hold back to -5 ns. W
 ``-to`` on the pin, OpenSTA drops ``-fall_to`` without a warning and applies the multicycle to
 the rising-edge check too, so the exception must use ``-through``.
 
-Rule for the block and the shipped SDC: edff's falling-edge checks carry a setup multicycle
-of 2 with the default hold, and a short path that must violate hold is part of their test.
-
-2. Hold repaired at the slow corner only
-----------------------------------------
+C2. Hold repaired at the slow corner only
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A hold-padding path of eight ``dlygate4sd1_1`` and eight ``buf_1``, simulated on the kit
 layouts as ``signoff extract`` gives them, takes 15.28 ns at ss_n40C_1v28 and 6.74 ns at
@@ -59,12 +225,8 @@ path, 3.5% under our ss figure. The kit ships no tt Liberty at 1.28 V. Note that
 schematic SPICE netlists, which carry no junction areas, ran the same path 1.8 times faster
 than its Liberty, so benches that need kit timing use the extracted netlists.
 
-Rule for the block: tt_025C_1v28 is a hold corner too, with the kit cells characterised there
-by our characteriser, and the SDC states a high phase that meets setup and hold at both
-corners.
-
-3. One window figure for both D directions
-------------------------------------------
+C3. One window figure for both D directions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 On edff_1 as ``signoff extract`` gives it (commit 7d84999), the last D change that still
 raises ERR lies at these offsets from the falling CLK edge (D and CLK at 50%, ideal 50 ps
@@ -79,28 +241,21 @@ ss_n40C_1v28      -270.0 ps (-130.9)    +99.1 ps (+69.8)      369.1 ps (200.7)
 ================  ====================  ====================  ====================
 
 On the schematic with D and CLK driven through ``inv_2`` (``--driver inv2 --bracket-ps -1500
-500``) the difference grows to 173 ps at tt and 470 ps at ss. A rising D reaches the shadow node through the hvt pfet alone while clkn has risen and
-clkp has not yet fallen, so the two directions close at different times, and no single figure
-within the bench's margin serves both.
+500``) the difference grows to 173 ps at tt and 470 ps at ss. A rising D reaches the shadow
+node through the hvt pfet alone while clkn has risen and clkp has not yet fallen, so the two
+directions close at different times, and no single figure within the bench's margin serves
+both.
 
-Rule for the characteriser and the window bench: the window attributes are given separately
-for a rising and a falling D, the bench runs both directions, and it prints the lowest flag
-of the inside points and the highest of the outside points.
+C4. tdff and cnff Verilog models never raise ERR
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-4. tdff and cnff Verilog models never raise ERR
------------------------------------------------
+The plan modelled tdff's pulsed latch and cnff's canary as a second ff on CLK with next_state
+D, and built the Verilog from the Liberty. Both state variables then always hold the same
+value, so ERR = Q xor the second state is 0 in every state, and a user's timing simulation can
+never exercise the collector. No run was made for this case.
 
-The plan models tdff's pulsed latch and cnff's canary as a second ff on CLK with next_state D,
-and builds the Verilog from the Liberty. Both state variables then always hold the same value,
-so ERR = Q xor the second state is 0 in every state, and a user's timing simulation can never
-exercise the collector.
-
-Rule for the Verilog views: tdff and cnff models keep the Liberty function for logic, and add
-a timed detector whose window comes from the Liberty attributes, tested with one D change inside
-the window and one outside.
-
-5. D to ERR timed in the wrong cycle
-------------------------------------
+C5. D to ERR timed in the wrong cycle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A D arrival at 9.43 ns meets edff's setup_rising, but OpenSTA carries it through the D to ERR
 arc and requires it at the collector by the next rising edge, which fails by 2.47 ns. With that
@@ -114,16 +269,61 @@ point). OpenSTA subtracts the collector's setup from V itself, so V is the perio
 window's closing time and the D to ERR delay, 3.41 ns in this run. Taking the setup off V as
 well counts it twice.
 
-Rule for the shipped SDC and the block: ordinary D to ERR paths are cut, and each ERR to
-collector path carries that bound.
-
 Effects seen on the way
------------------------
+~~~~~~~~~~~~~~~~~~~~~~~
 
-The same runs showed that ERR pulses high after each rising edge that changes Q, because
-the shadow takes the new D before the slave updates sb. On the extracted cell the pulse stays
-above half the supply for 354 ps at tt and 890 ps at ss. The value sampled one setup before
-the next edge is right, so this costs energy and is no error. The local clock pair is slow at
-ss (clkp falls 699 ps after CLK on the extracted cell), and near the closing edge the shadow node
-shares charge with the XNOR node and can take nanoseconds to resolve. These go to
-the sizing study (``library:study:balancing``).
+The same runs showed that ERR pulses high after each rising edge that changes Q, because the
+shadow takes the new D before the slave updates sb. On the extracted cell the pulse stays above
+half the supply for 354 ps at tt and 890 ps at ss. The value sampled one setup before the next
+edge is right, so this costs energy and is no error. The local clock pair is slow at ss (clkp
+falls 699 ps after CLK on the extracted cell), and near the closing edge the shadow node shares
+charge with the XNOR node and can take nanoseconds to resolve. These go to the sizing study
+(``library:study:balancing``).
+
+R5 run on the edff_1 stub
+-------------------------
+
+The stubs ``tests/cases/edff_1_stub_tt_025C_1v28.lib`` and
+``tests/cases/edff_1_stub_ss_n40C_1v28.lib`` model edff_1 as one ff group (IQ) clocked on CLK
+with next_state D, one latch group (IS) enabled by CLK with data_in D, Q = IQ and
+ERR = IQ ^ IS. Their timing figures are placeholders. They were copied to
+``lib/ivmon__CORNER.lib`` in a scratch copy of the repository at commit 7d84999, outside the
+committed views and with that commit's edff_1 layout, and
+``signoff run signoff/ivmon.toml --only liberty,logic -v`` was run there. The arcs check was
+not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - What ``signoff`` said
+   * - logic, Q and ERR against the Liberty function
+     - 46 steps agree, at tt_025C_1v28 and at ss_n40C_1v28
+   * - logic, Q and ERR against ``verilog/edff_1.v``
+     - 46 steps agree, at both corners
+   * - liberty, OpenSTA and Yosys
+     - 0 complaints from OpenSTA, Yosys read the files, at both corners
+   * - liberty, pins, senses, completeness
+     - 0 pins disagree, 0 arcs go against the function, 0 arcs are missing
+   * - liberty, area
+     - fail, 35.034 um2 in Liberty and 65.062 in LEF (the stub's area is a placeholder)
+   * - liberty, specify
+     - fail, CLK to Q, CLK to ERR and D to ERR have no delay in the Verilog model, which has
+       no specify block yet
+
+The edff model with a CLK-enabled latch is therefore exact enough for ``signoff``'s slow
+vectors, and ERR's function, both state groups and the ``define`` attributes are accepted. The
+two failures belong to the stub and to the Verilog model that the Liberty will generate. Note
+that the stub declares one window figure for both D directions
+(``detection_window_open``, ``detection_window_close`` and ``detection_window_close_edge``
+set to "falling"), not the per-direction attributes of the Ivmon library architecture, section
+Characterisation.
+
+R5 runs on the tdff_1 and errsticky4_1 stubs
+--------------------------------------------
+
+The Liberty stubs of tdff_1 and errsticky4_1 are in ``tests/cases``, and their figures follow.
+
+F4 runs
+-------

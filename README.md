@@ -4,11 +4,13 @@ Ivmon is a standard-cell library of error-detecting flip-flops for SKY130. The c
 
 Every cell is generated in Python with gdstk from a CDL schematic and a placement plan, extracted by Magic, and signed off with `signoff`.
 
-| Cell | Function | State |
-|---|---|---|
-| edff_1 | master-slave flop with a shadow latch that is open while CLK is high, ERR = Q xor shadow | drawn, passes drc, lvs, pex, lef and original |
-| tdff_1, cnff_1, errsticky4_1 | transition-detector flop, canary flop, sticky error collector | planned |
-| edff_2, edff_4, edff_4h, tdff_2, cnff_2 | larger drives | planned |
+| Cell | Function | Sites | State |
+|---|---|---|---|
+| edff_1 | master-slave flop with a shadow latch that is open while CLK is high, ERR = Q xor shadow | 26 | drawn, passes drc, lvs, pex, lef and original |
+| tdff_1 | master-slave flop with a pulsed latch that is open for a fixed time after the rising CLK edge, ERR = Q xor pulsed latch | 29 | drawn, passes drc, lvs, pex, lef and original |
+| errsticky4_1 | sticky OR: ERR takes ERR or E0 to E3 at each rising CLK edge, RESET_B low clears it | 27 | drawn, passes drc, lvs, pex, lef and original |
+| cnff_1 | canary flop | | planned |
+| edff_2, edff_4, edff_4h, tdff_2, cnff_2 | larger drives | | planned |
 
 What is not met yet is listed in `signoff/pending`.
 
@@ -18,7 +20,7 @@ On a fresh machine, from the repository root:
 
 ```
 make        # installs the Python package, builds GDS and LEF of every cell and extracts them
-make test   # unit tests, the abutment array, and signoff run
+make test   # unit tests, the function benches, the abutment array, and signoff run
 ```
 
 `.ci/run` runs the same two commands with an empty HOME and prints each stage's time and `signoff/pending`.
@@ -30,7 +32,8 @@ make test   # unit tests, the abutment array, and signoff run
 | Python 3.11 with gdstk, numpy, scipy, networkx, pytest, liberty-parser | the generator and the tests (`pyproject.toml`) |
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality and later logic, Liberty, arcs, the window rows and the routed block |
 | KLayout and Magic with the sky130A decks | our own abutment array (`make abutment`) |
-| ngspice 45, OpenSTA, Yosys, OpenROAD | simulation and timing benches, the test block |
+| ngspice 45 | the function benches of the extracted cells (`make function`) and the review benches |
+| OpenSTA, Yosys, OpenROAD | timing benches, the test block |
 | make, patch | the build and the fault patches |
 
 The PDK is taken from `$PDK_ROOT` (sky130A) and the flow from `$FLOW_HOME`. Every Python package is the one named in `pyproject.toml` from PyPI.
@@ -45,12 +48,13 @@ Only a run of `signoff run signoff/ivmon.toml` whose last line is `SIGNOFF PASS`
 | `cells/` | `CELL.cdl` schematics and `CELL.toml` placement plans |
 | `lef/`, `verilog/` | committed views; `lef/` is copied from `build/lef` by `make lef` |
 | `signoff/` | `ivmon.toml`, the locked `ivmon.limits.toml`, and `pending` |
-| `docs/` | the design review table and study notes |
-| `benches/` | simulation and timing benches |
+| `doc/` | the design review table (`design_review.rst`) with the runs behind it |
+| `benches/` | `function/` for the function benches of the extracted cells, `review/` for the runs of the design review |
 | `tests/` | pytest tests, `cases/` for inputs we write, `faults/` for the planted test bugs |
 
 ## A new cell
 
 1. Write `cells/CELL.cdl` with ports in the order CLK D VGND VNB VPB VPWR Q ERR (or the collector's).
-2. Run `python -m ivmon.plansearch CELL`, which writes `cells/CELL.toml`: the gate columns from left to right, each naming the device in `n_lower`, `p_lower`, `p_upper` and `n_upper`, and the pins as li1 bars on met1 tracks. The edff_1 plan took about 17 minutes, and the command it was run with stands in the plan's first line.
+2. Run `python -m ivmon.plansearch CELL`, which writes `cells/CELL.toml`: the gate columns from left to right, each naming the device in `n_lower`, `p_lower`, `p_upper` and `n_upper`, the passages (contact columns widened by 0.24 um so that an li1 strap joins an n and a p contact of one net across the channel), and the pins as li1 bars on met1 tracks, each on its own net's contact. The search places the pins with the devices, then routes the plan, moving a pin beside the worst conflicts or adding an empty column until it routes or the cell would pass 29 sites. The command it was run with stands in the plan's first line. Run it with a few seeds, because the plans differ a great deal: for tdff_1, two of six seeds routed within 29 sites.
 3. `make gds lef`, then `python -m ivmon.pinaccess lef/CELL.lef` and `signoff run signoff/ivmon.toml --only drc,lvs,lef`.
+4. Add the cell to `library.cells` in `signoff/ivmon.toml` and a function bench under `benches/function/`.
