@@ -10,14 +10,15 @@ BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/ivmon_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 FUNCTION_CELLS := tdff_1 errsticky4_1
 
-# Each stage prints its wall time, which CI reads against its budget.
+# Each stage prints its wall time, which CI reads against its budget. The cells stage
+# builds and extracts one cell a job, JOBS at a time.
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
 .PHONY: all setup gds lef extract abutment unit function check test clean
 
 all: setup
-	@$(call timed,cells,$(MAKE) --no-print-directory gds extract)
+	@$(call timed,cells,$(MAKE) --no-print-directory -j$(JOBS) gds extract)
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"

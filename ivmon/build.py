@@ -32,7 +32,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out)
     (out / "lef").mkdir(parents=True, exist_ok=True)
-    (out / "lef" / "ivmon_site.lef").write_text(lef.site_lef())
+    # make builds one cell a job, so only a run for the site or for every cell writes the
+    # site LEF, and no two jobs write one file
+    if args.site_only or not args.cells:
+        (out / "lef" / "ivmon_site.lef").write_text(lef.site_lef())
     if args.site_only:
         return 0
     names = args.cells or sorted(p.stem for p in (ROOT / "cells").glob("*.toml"))
