@@ -323,7 +323,99 @@ Characterisation.
 R5 runs on the tdff_1 and errsticky4_1 stubs
 --------------------------------------------
 
-The Liberty stubs of tdff_1 and errsticky4_1 are in ``tests/cases``, and their figures follow.
+``python3 tests/cases/liberty_stubs.py`` writes the stubs ``tests/cases/tdff_1_stub_CORNER.lib``
+and ``tests/cases/errsticky4_1_stub_CORNER.lib`` and takes each cell's area from its LEF. The
+stub of tdff_1 holds two ff groups on CLK with next_state D (IQ for the main flop, IT for the
+pulsed latch), Q = IQ, ERR = IQ ^ IT and the window attributes per D direction. The stub of
+errsticky4_1 holds one ff group with next_state ``(IQ|E0|E1|E2|E3)`` and clear ``!RESET_B``,
+and ERR = IQ. Their timing figures are placeholders. With ``--library DIR`` the script also
+writes ``ivmon__CORNER.lib`` with the edff_1 stub and both new stubs. These files were put in
+``lib/`` of a scratch copy of the repository at commit 7cc78ab, with that commit's layouts and
+extracted netlists, and ``signoff run signoff/ivmon.toml --only liberty,logic -v`` was run
+there. The arcs check was not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Item
+     - What ``signoff`` said
+   * - liberty, OpenSTA and Yosys
+     - 0 complaints from OpenSTA, Yosys read the files, at both corners
+   * - liberty, pins, area, tables, senses and completeness of tdff_1 and errsticky4_1
+     - pass at both corners, with the areas of the LEF views (72.57 and 67.565 um2)
+   * - liberty, specify of tdff_1 and errsticky4_1
+     - fail, CLK to Q and CLK to ERR of tdff_1, and CLK to ERR and RESET_B to ERR of
+       errsticky4_1, have no delay in the Verilog models, which have no specify block yet
+   * - logic, errsticky4_1 ERR against the Liberty function and ``verilog/errsticky4_1.v``
+     - 200 steps agree, at both corners
+   * - logic, tdff_1 Q against the Liberty function and ``verilog/tdff_1.v``
+     - 23 steps agree, at both corners
+   * - logic, tdff_1 ERR
+     - fail, "the model never gave ERR two known levels in 24 steps; give vectors that do, or
+       start (and an initial value in Verilog) where no input sets the cell's state", against
+       both models at both corners
+
+The ff-plus-ff model of tdff_1 is what R5 asks for, and it leaves ERR at 0 in every state
+that slow vectors reach, as the real cell does. ``signoff``'s logic check then has no second
+ERR level to compare, and a start state cannot give one, because Liberty takes the state at
+power-up as 0 for both state variables. So ``ivmon:logic:tdff_1/*`` stays open once the
+Liberty lands, with this reason, and the function bench of tdff_1 (``make function``) is
+where ERR is driven, by D transitions inside and outside the window on the extracted cell.
+The errsticky4_1 model, with its clear and its OR feeding back the state, is exact for slow
+vectors.
 
 F4 runs
 -------
+
+The placement search was run on the draft schematics of tdff_1 (48 devices) and errsticky4_1
+(40 devices) before they were drawn. These drafts differ from the committed schematics only in
+the fingers of MPTT in tdff_1 and of the NAND3 pfets in errsticky4_1, which the extracted
+cells showed to be too weak. As the search stood at commit 7b26761, with the pins placed after
+the devices and no passages, neither cell routed within 29 sites. Four seeds of tdff_1
+(250,000 moves, 3 restarts) gave 24 to 26 columns and found no plan within 29 sites. Three
+seeds of errsticky4_1 gave 21 and 22 columns; one found no plan within 29 sites and two
+stopped with no room left for a pin. The conflicts lay around the pins and where an n and a
+p contact of one net met across a channel, since the poly contacts in every column leave li1
+no way through there and each such net walls off the met1 tracks of the channel.
+
+With the pins in the search, the passages and the pin moves (commit 7cc78ab,
+``--iterations 2000000 --restarts 1`` for tdff_1 and ``--iterations 1000000 --restarts 1`` for
+errsticky4_1, the other options at their defaults):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Cell
+     - Seed
+     - Result
+   * - tdff_1
+     - 1
+     - 25 columns, pins D, D and ERR moved, an empty column added, no plan within 29 sites
+   * - tdff_1
+     - 2
+     - 26 columns, pin D moved, an empty column added, no plan within 29 sites
+   * - tdff_1
+     - 3
+     - 25 columns, 3 passages, 29 sites, routed (``cells/tdff_1.toml``)
+   * - tdff_1
+     - 4
+     - 25 columns, an empty column added, no plan within 29 sites
+   * - tdff_1
+     - 5
+     - 24 columns, 5 passages, 29 sites, routed
+   * - tdff_1
+     - 6
+     - 26 columns, one pin moved, an empty column added, no plan within 29 sites
+   * - errsticky4_1
+     - 1
+     - 23 columns, 3 passages, 27 sites, routed (``cells/errsticky4_1.toml``)
+   * - errsticky4_1
+     - 2
+     - 25 columns, 3 passages, 29 sites, routed
+
+Seeds 1 and 2 of tdff_1 were run on the search of commit 7cc78ab, two at a time on an
+8-core machine; they took 42 and 34 minutes. The other searches ran up to eight at a time on the same
+machine; their times were not recorded. Two of six seeds of tdff_1 and both seeds of
+errsticky4_1 gave a plan that routes.
