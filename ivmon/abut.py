@@ -54,44 +54,6 @@ def kit_gds():
     return kit_file("libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
 
 
-def kit_lef():
-    return kit_file("libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
-
-
-def lef_widths(path, names):
-    """Width of each named macro from its SIZE, for macros one kit row tall with the origin at 0 0."""
-    if not path.is_file():
-        raise AbutError(f"kit LEF {path} not found")
-    wanted = set(names)
-    found = defaultdict(dict)
-    macro = None
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split()
-        if len(words) == 2 and words[0] == "MACRO":
-            macro = words[1]
-        elif macro in wanted and words[:1] in (["SIZE"], ["ORIGIN"]):
-            pattern = r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;" if words[0] == "SIZE" else r"ORIGIN\s+(\S+)\s+(\S+)\s*;"
-            match = re.fullmatch(pattern, line.strip())
-            try:
-                found[macro][words[0]] = (float(match[1]), float(match[2]))
-            except (TypeError, ValueError):
-                raise AbutError(f"{path}:{number}: unreadable {words[0]} of {macro}: {line.strip()}") from None
-        elif words == ["END", macro]:
-            macro = None
-
-    widths = {}
-    for name in names:
-        if "SIZE" not in found.get(name, {}):
-            raise AbutError(f"{name}: kit LEF {path} has no macro of that name with a SIZE")
-        width, height = found[name]["SIZE"]
-        origin = found[name].get("ORIGIN", (0.0, 0.0))
-        if abs(height - ROW) > 1e-6 or any(abs(value) > 1e-6 for value in origin) or width <= 0:
-            raise AbutError(f"{name}: kit LEF gives SIZE {width:.3f} BY {height:.3f} at ORIGIN "
-                            f"{origin[0]:.3f} {origin[1]:.3f}, expected a row {ROW:.2f} um tall from the origin")
-        widths[name] = round(width, 3)
-    return widths
-
-
 # ARRAY
 
 def read_cell(path, name):
@@ -152,11 +114,10 @@ def place(cell, orientation, x, y, width, height):
     raise ValueError(orientation)
 
 
-def build_array(names, gds_dir, kit_gds, kit_lef, neighbours=NEIGHBOURS):
+def build_array(names, gds_dir, kit_gds, neighbours=NEIGHBOURS):
     """Every pair of cells in every pair of orientations, and every cell between stacks of each kit neighbour."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     kit_names = list(dict.fromkeys([TAP, *neighbours]))
-    kit_widths = lef_widths(kit_lef, kit_names)
     kit_cells = read_kit_cells(kit_gds, kit_names)
 
     def add(cell, owner):
@@ -170,7 +131,7 @@ def build_array(names, gds_dir, kit_gds, kit_lef, neighbours=NEIGHBOURS):
     kit = {}
     for name in kit_names:
         add(kit_cells[name], name)
-        kit[name] = (kit_cells[name], kit_widths[name])
+        kit[name] = (kit_cells[name], outline(kit_cells[name], ROW))
 
     cells = {}
     for name in names:
@@ -413,7 +374,7 @@ def main(argv=None):
     out = Path(args.out)
 
     try:
-        library = build_array(names, Path(args.gds_dir), kit_gds(), kit_lef())
+        library = build_array(names, Path(args.gds_dir), kit_gds())
         out.mkdir(parents=True, exist_ok=True)
         gds = out / f"{tag}.gds"
         library.write_gds(str(gds))

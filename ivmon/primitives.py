@@ -37,13 +37,11 @@ def mcon(cx, cy, net=None):
     return box("mcon", cx, cy, size, size, net)
 
 
-def mcon_pad(cx, cy, net=None, horizontal=True):
-    """met1 over an mcon: 30 nm all round and 60 nm on one pair of sides."""
+def mcon_pad(cx, cy, net=None):
+    """met1 over an mcon: 30 nm above and below and 60 nm at the left and right."""
     long = R["mcon.size"] + 2 * R["m1.mcon_enc_dir"]
     short = R["mcon.size"] + 2 * R["m1.mcon_enc"]
-    if horizontal:
-        return box("met1", cx, cy, long, short, net)
-    return box("met1", cx, cy, short, long, net)
+    return box("met1", cx, cy, long, short, net)
 
 
 def poly_contact(cx, cy, net=None):

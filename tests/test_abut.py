@@ -43,7 +43,7 @@ def rules_by_deck(stdout):
 
 def test_array_rows_are_framed_by_tap_pairs(tmp_path):
     write_probe(tmp_path, 0.3)
-    top = abut.build_array([PROBE], tmp_path, abut.kit_gds(), abut.kit_lef())[abut.TOP]
+    top = abut.build_array([PROBE], tmp_path, abut.kit_gds())[abut.TOP]
     taps = [ref for ref in top.references if ref.cell.name == abut.TAP]
     cells = [ref for ref in top.references if ref.cell.name == PROBE]
     assert (len(cells), len(taps)) == (4 * 4 * 2 + 3 * 4, 4 * 5 * 2 + 3 * 5 * 2)
@@ -67,7 +67,7 @@ def test_array_rows_are_framed_by_tap_pairs(tmp_path):
 
 def test_kit_neighbour_rows(tmp_path):
     write_probe(tmp_path, 0.3)
-    top = abut.build_array([PROBE], tmp_path, abut.kit_gds(), abut.kit_lef())[abut.TOP]
+    top = abut.build_array([PROBE], tmp_path, abut.kit_gds())[abut.TOP]
 
     def key(name, x, y, rotation, reflection):
         return name, round(x, 3), round(y, 3), round(rotation, 3), reflection
@@ -102,39 +102,32 @@ def test_kit_neighbour_rows(tmp_path):
         assert sorted(placed) == sorted(expected), neighbour
 
 
-def write_lef(path, size="1.380 BY 2.720", origin="0.000 0.000"):
-    path.write_text(f"MACRO sky130_fd_sc_hd__nokit_1\n  ORIGIN {origin} ;\n  SIZE {size} ;\n"
-                    "END sky130_fd_sc_hd__nokit_1\n")
+def test_kit_widths_come_from_the_kit_outlines():
+    cells = abut.read_kit_cells(abut.kit_gds(), [abut.TAP, *KIT_WIDTHS])
+    assert {name: abut.outline(cell, abut.ROW) for name, cell in cells.items()} == {abut.TAP: 0.46, **KIT_WIDTHS}
 
 
-def test_kit_widths_come_from_the_lef(tmp_path):
-    assert abut.lef_widths(abut.kit_lef(), [abut.TAP, *KIT_WIDTHS]) == {abut.TAP: 0.46, **KIT_WIDTHS}
-    write_lef(tmp_path / "kit.lef")
-    assert abut.lef_widths(tmp_path / "kit.lef", ["sky130_fd_sc_hd__nokit_1"]) == \
-        {"sky130_fd_sc_hd__nokit_1": 1.38}
-
-
-@pytest.mark.parametrize("size, origin, message", [
-    ("1.380 BY 2.721", "0.000 0.000", "expected a row"),
-    ("1.380 BY 2.719", "0.000 0.000", "expected a row"),
-    ("1.380 BY 2.720", "0.005 0.000", "expected a row"),
-    ("1.380 BY", "0.000 0.000", "unreadable SIZE"),
-    ("1.38O BY 2.720", "0.000 0.000", "unreadable SIZE"),
+@pytest.mark.parametrize("box, message", [
+    (((0, 0), (1.38, 2.73)), "expected a box"),
+    (((0, 0), (1.38, 2.71)), "expected a box"),
+    (((0.005, 0), (1.385, 2.72)), "expected a box"),
+    (None, "no areaid.sc or n-well"),
 ])
-def test_garbled_kit_lef_stops(tmp_path, size, origin, message):
-    write_lef(tmp_path / "kit.lef", size, origin)
+def test_wrong_kit_outline_stops(box, message):
+    cell = gdstk.Cell("sky130_fd_sc_hd__nokit_1")
+    if box is not None:
+        number, datatype = abut.LAYERS["areaid.sc"]
+        cell.add(gdstk.rectangle(*box, layer=number, datatype=datatype))
     with pytest.raises(abut.AbutError, match=message):
-        abut.lef_widths(tmp_path / "kit.lef", ["sky130_fd_sc_hd__nokit_1"])
+        abut.outline(cell, abut.ROW)
 
 
 def test_missing_kit_cell_stops(tmp_path):
     write_probe(tmp_path, 0.3)
-    with pytest.raises(abut.AbutError, match="nokit_1: kit LEF .* no macro"):
-        abut.build_array([PROBE], tmp_path, abut.kit_gds(), abut.kit_lef(), ["sky130_fd_sc_hd__nokit_1"])
     with pytest.raises(abut.AbutError, match="nokit_1: kit GDS .* no cell"):
-        abut.read_kit_cells(abut.kit_gds(), ["sky130_fd_sc_hd__nokit_1"])
-    with pytest.raises(abut.AbutError, match="kit LEF .* not found"):
-        abut.lef_widths(tmp_path / "absent.lef", [abut.TAP])
+        abut.build_array([PROBE], tmp_path, abut.kit_gds(), ["sky130_fd_sc_hd__nokit_1"])
+    with pytest.raises(abut.AbutError, match="kit GDS .* not found"):
+        abut.read_kit_cells(tmp_path / "absent.gds", [abut.TAP])
 
 
 @pytest.mark.parametrize("gap, caught", [(0.08, True), (0.085, False)])

@@ -22,7 +22,7 @@ module tdff_1 (
     always @(posedge CLK)
         main_state <= D;
 
-    // The pulsed latch closes a fraction of a nanosecond after the edge, so without
+    // The pulsed latch closes a fixed time after the edge (the window), so without
     // timing it holds what the main flop took and ERR stays low.
     always @(posedge CLK)
         pulse_state <= D;

@@ -10,51 +10,19 @@ from pathlib import Path
 import numpy as np
 
 REPO = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(REPO / "benches" / "function"))
+
+# the netlist conversion, the corners and the crossing search are the function bench's
+from function_bench import CORNERS, MODELS, RAMP, VDD, Failure, convert, crossing  # noqa: E402
+
 CELL = REPO / "cells" / "edff_1.cdl"
 BENCH = REPO / "benches" / "review" / "edff_1_schematic.sp"
-MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 CELLS_HD = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-VDD = 1.28
-RAMP = 50e-12               # 0 to 100 %, on both sources
 SAMPLE = 200e-12            # ERR is sampled this long before a rising edge
-CORNERS = {"tt_025C_1v28": ("tt", 25), "ss_n40C_1v28": ("ss", -40)}
 INTERNAL = ("clkn", "clkp", "m", "mb", "s", "sb", "h", "hb", "x")
 PROBES = ("clk", "d", "q", "err") + tuple(f"xdut.{node}" for node in INTERNAL)
 LOG_ERRORS = re.compile(r"error|aborted|too small|singular|unknown|could not find|no such", re.I)
-
-
-class Failure(Exception):
-    pass
-
-
-# NETLIST
-def convert(cdl, target):
-    """Rewrite the CDL M devices as instances of the kit subcircuits."""
-    lines = []
-    for text in cdl.read_text().splitlines():
-        fields = text.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        keyword = fields[0].upper()
-        if keyword in (".SUBCKT", ".ENDS"):
-            lines.append(text.strip())
-            continue
-        if keyword[0] != "M" or len(fields) < 6:
-            raise Failure(f"{cdl}: cannot convert '{text.strip()}'")
-        name, drain, gate, source, bulk, model, *params = fields
-        values = dict(param.lower().split("=", 1) for param in params)
-        try:
-            width, length, count = float(values["w"]), float(values["l"]), int(values.get("m", "1"))
-        except (KeyError, ValueError):
-            raise Failure(f"{cdl}: {name} needs plain w, l (microns) and an integer m") from None
-
-        # The kit subcircuits take m as the finger count (their own mult only scales mismatch) and
-        # default the junctions to zero, so each finger gets 0.29 um of diffusion on both sides.
-        area, perimeter = width * 0.29, 2 * (width + 0.29)
-        lines.append(f"x{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{model} w={width:g} l={length:g} "
-                     f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g} m={count}")
-    target.write_text("\n".join(lines) + "\n")
 
 
 # SIMULATION
@@ -103,17 +71,6 @@ def simulate(run, name, corner, driver, clk, d, stop):
 
 
 # MEASUREMENT
-def crossing(waves, node, rising, after, before=np.inf, level=VDD / 2):
-    time, value = waves["time"], waves[node] - level
-    step = (value[:-1] < 0) & (value[1:] >= 0) if rising else (value[:-1] > 0) & (value[1:] <= 0)
-    for index in np.flatnonzero(step & (time[1:] > after) & (time[:-1] < before)):
-        moment = time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
-        if after < moment < before:
-            return moment
-    raise Failure(f"{node} does not {'rise' if rising else 'fall'} through {level:.3f} V "
-                  f"between {after * 1e9:.3f} and {before * 1e9:.3f} ns")
-
-
 def at(waves, node, time):
     if not waves["time"][0] <= time <= waves["time"][-1]:
         raise Failure(f"{node} has no data at {time * 1e9:.3f} ns")
