@@ -8,7 +8,7 @@ GENERATOR := $(wildcard ivmon/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/ivmon_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-FUNCTION_CELLS := tdff_1 errsticky4_1
+FUNCTION_CELLS := tdff_1 cnff_1 errsticky4_1
 
 # Each stage prints its wall time, which CI reads against its budget. The cells stage
 # builds and extracts one cell a job, JOBS at a time.

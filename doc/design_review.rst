@@ -66,8 +66,9 @@ Where the part that covers a row is not built yet, the cover names that part and
        ``signoff``'s logic check cannot exercise tdff_1's ERR from slow vectors, so that item
        stays open (``ivmon:logic:tdff_1/*``) and the function bench of tdff_1
        (``make function``) drives ERR with late D transitions instead (see R5 runs on the
-       tdff_1 and errsticky4_1 stubs). The cnff_1 stub waits for cnff_1
-       (``library:cell:cnff_1``), open.
+       tdff_1 and errsticky4_1 stubs). The cnff_1 stub behaves as the tdff_1 stub
+       (``ivmon:logic:cnff_1/*`` stays open), and its function bench drives ERR with D
+       transitions inside and outside the canary's window (see R5 run on the cnff_1 stub).
    * - R6. window_halved cannot fail its row
      - high
      - The fault moves tdff_1's closing edge halfway to its opening edge in the lib/ files of
@@ -80,7 +81,7 @@ Where the part that covers a row is not built yet, the cover names that part and
      - Covered. ``ivmon.template.MAX_SITES`` is 29 and ``ivmon.place`` refuses a plan over it.
        ``tests/test_width.py`` passes 29 sites (``test_29_sites_pass``), fails 30 sites and a
        width off the 0.46 um grid (``test_bad_outline_fails``) and checks every committed cell
-       LEF (``test_cell_lef``). edff_1 is 26 sites, tdff_1 29 and errsticky4_1 27.
+       LEF (``test_cell_lef``). edff_1 is 24 sites, tdff_1 29, cnff_1 29 and errsticky4_1 27.
    * - R8. Whole-check pending rows hide central-cell failures
      - high
      - Pending rows name only the items that still fail once their part lands, and no row
@@ -127,12 +128,14 @@ Where the part that covers a row is not built yet, the cover names that part and
        series stacks of minimum-length devices until long channels are drawn, and the
        generator's routing capacity is part of the cell work. A cell that does not fit is
        redesigned, never split.
-     - Partly covered. The placement search (``python -m ivmon.plansearch CELL``) writes the
-       plan file ``cells/CELL.toml``, whose first line gives the command. It now places the
-       pins with the devices, widens contact columns into passages for li1 straps across the
-       channels, and moves pins before it adds columns. tdff_1 (48 devices) routes in 25
-       columns with 3 passages, 29 sites, and errsticky4_1 (40 devices) in 23 columns with 3
-       passages, 27 sites (see F4 runs). cnff_1 is open (``library:cell:cnff_1``).
+     - Covered. The placement search (``python -m ivmon.plansearch CELL``) writes the plan
+       file ``cells/CELL.toml``, whose first line gives the command. It places the pins with
+       the devices, and after each failed routing it moves a pin, widens a contact column into
+       a passage for an li1 strap across the channel, or adds an empty column, in that order.
+       The p fingers hang from the top of their strip with at most two contact rows, so that
+       each channel carries li1 along the cell as well as met1. cnff_1 (50 devices) routes in
+       26 columns, 29 sites, and edff_1 was re-planned from 26 to 24 sites (see F4 runs).
+       tdff_1 (48 devices) is 29 sites and errsticky4_1 (40 devices) 27.
    * - C1. Falling-edge hold checked one cycle early
      - high
      - edff's falling-edge checks carry ``set_multicycle_path -setup 2 -through`` the D pin
@@ -365,6 +368,40 @@ where ERR is driven, by D transitions inside and outside the window on the extra
 The errsticky4_1 model, with its clear and its OR feeding back the state, is exact for slow
 vectors.
 
+R5 run on the cnff_1 stub
+-------------------------
+
+``python3 tests/cases/liberty_stubs.py`` also writes ``tests/cases/cnff_1_stub_CORNER.lib``,
+which holds two ff groups on CLK with next_state D (IQ for the main flop, IC for the canary),
+Q = IQ, ERR = IQ ^ IC and placeholder window attributes per D direction, with the area taken
+from ``lef/cnff_1.lef``. The script's ``--library DIR`` output, which now holds all four
+stubs, was put in ``lib/`` of a scratch copy of the working tree of this change, with its
+layouts and extracted netlists and the 29-site cnff_1, and
+``signoff run signoff/ivmon.toml --only liberty,logic -v`` was run there. The arcs check was
+not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Item
+     - What ``signoff`` said
+   * - liberty, pins, area, tables, senses and completeness of cnff_1
+     - pass at both corners, with the area of the LEF view (72.57 um2)
+   * - liberty, specify of cnff_1
+     - fail, CLK to Q and CLK to ERR have no delay in ``verilog/cnff_1.v``, which has no
+       specify block yet
+   * - logic, cnff_1 Q against the Liberty function and ``verilog/cnff_1.v``
+     - 23 steps agree, at both corners
+   * - logic, cnff_1 ERR
+     - fail, "the model never gave ERR two known levels in 24 steps", against both models at
+       both corners
+
+The canary is the second ff of R5, and as in tdff_1 it holds what the main flop took in every
+state that slow vectors reach, so ERR stays at 0 and ``ivmon:logic:cnff_1/*`` stays open with
+that reason. The function bench of cnff_1 (``make function``) drives ERR with D transitions
+inside and outside the canary's window on the extracted cell.
+
 F4 runs
 -------
 
@@ -419,3 +456,52 @@ Seeds 1 and 2 of tdff_1 were run on the search of commit 7cc78ab, two at a time 
 8-core machine; they took 42 and 34 minutes. The other searches ran up to eight at a time on the same
 machine; their times were not recorded. Two of six seeds of tdff_1 and both seeds of
 errsticky4_1 gave a plan that routes.
+
+F4 runs for cnff_1 and the routing capacity
+-------------------------------------------
+
+The search was run on the committed schematics of edff_1 (36 devices) and cnff_1 (50
+devices) with ``--columns 26 --capacity 3 --iterations 1000000 --restarts 1`` and the other
+options at their defaults, once with the generator and search of commit 2d9b7c2 (before) and
+once with those of this change (after). The annealing did not change, so a seed places the
+devices in the same columns before and after, and the two differ in what the routing makes of
+that placement. Three things changed:
+
+- Before, the search widened every contact column where an n and a p contact of one net face
+  each other into a passage, as long as the cell stayed within 29 sites, and only then routed.
+  Now it routes first, and after each failed routing it moves a pin beside the worst
+  conflicts, widens a contact column there into a passage, or adds an empty column there, the
+  narrowest remedy first.
+- The p fingers hang from the top of their strip (at 2.485 um in the lower half, mirrored in
+  the upper), or stand 180 nm inside the n-well where they are too wide to hang, and carry at
+  most two contact rows. The channel between a row of poly contacts and the p contacts above
+  it then holds at least one li1 track along the whole cell, besides the six met1 tracks of
+  each half. Before, every contact of a 1.05 um finger came down to the channel, li1 could
+  only cross it, and all wiring along the cell was on met1.
+- The plan names the net order that settled in the search (``route_order``), and the router
+  tries that order first. A plan without it starts at the first order, as before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 12 33 33
+
+   * - Cell
+     - Seed
+     - Columns placed
+     - Before
+     - After
+   * - edff_1
+     - 1
+     - 21
+     - 8 passages, 28 sites, routed
+     - no passage, 24 sites, routed (``cells/edff_1.toml``)
+   * - edff_1
+     - 2
+     - 22
+     - 5 passages, 27 sites, routed
+     - no passage, 25 sites, routed
+   * - edff_1
+     - 3
+     - 21
+     - 8 passages, 28 sites, routed
+     - no passage, 24 sites, routed

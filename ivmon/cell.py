@@ -19,6 +19,7 @@ class CellLayout:
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)       # (layer, text, x, y)
     pin_shapes: dict = field(default_factory=dict)    # pin -> list of Rect (li1 or met1)
+    route_order: int = None                          # the router's net order that settled
 
     @property
     def width(self):
@@ -39,8 +40,12 @@ def _is_p(strip):
     return strip.startswith("p")
 
 
-def _edge(strip):
-    return T.PDIFF_EDGE if _is_p(strip) else T.NDIFF_EDGE
+def _span(strip, width):
+    """Lower-half y range of a finger."""
+    if _is_p(strip):
+        bottom = max(T.PDIFF_FLOOR, T.PDIFF_TOP - width)
+        return bottom, bottom + width
+    return T.NDIFF_EDGE, T.NDIFF_EDGE + width
 
 
 def _place_y(strip, y0, y1):
@@ -51,13 +56,14 @@ def _place_y(strip, y0, y1):
 
 
 def _rows(strip, width):
+    bottom, top = _span(strip, width)
+    margin = R["licon.size"] // 2 + R["licon.diff_enc_dir"]
     if _is_p(strip):
-        first = T.PCONTACT_Y
+        highest = (top - margin) // T.GRID_Y * T.GRID_Y
+        first = tuple(highest - 340 * k for k in range(T.PCONTACT_ROWS))
     else:
         first = tuple(T.NCONTACT_Y + 340 * k for k in range(4))
-    top = _edge(strip) + width
-    margin = R["licon.size"] // 2 + R["licon.diff_enc_dir"]
-    return [y for y in first if y + margin <= top]
+    return sorted(y for y in first if bottom <= y - margin and y + margin <= top)
 
 
 def _contact_x(placement, contact):
@@ -79,7 +85,7 @@ def _net_positions(placement):
 def build(placement):
     layout = draw(placement)
     make_grid, problem, order = routing_problem(layout)
-    grid, routed = router.route(make_grid, problem, order)
+    grid, routed, layout.route_order = router.route(make_grid, problem, order, first=placement.route_order)
     for net in routed:
         for shape in routed[net]:
             layout.add(shape)
@@ -129,13 +135,13 @@ def draw(placement):
             else:
                 shift = PULL * contact.pull if contact is not None else 0
                 edges.append(x_contact + shift + side * (R["licon.size"] // 2 + R["licon.diff_enc"]))
-        y0, y1 = _place_y(strip, _edge(strip), _edge(strip) + w)
+        y0, y1 = _place_y(strip, *_span(strip, w))
         layout.add(finger(edges[0], edges[1], y0, y1))
     for strip, column in placement.bridges:
         left = fingers.get((strip, column - 1))
         right = fingers.get((strip, column + 1))
         w = min(f.device.width for f in (left, right) if f is not None)
-        y0, y1 = _place_y(strip, _edge(strip), _edge(strip) + w)
+        y0, y1 = _place_y(strip, *_span(strip, w))
         reach = R["licon.size"] // 2 + R["licon.diff_enc"]
         layout.add(finger(placement.contact_x(column) - reach, placement.contact_x(column + 1) + reach, y0, y1))
 
@@ -145,7 +151,7 @@ def draw(placement):
         spans = []
         for strip in piece.strips:
             w = fingers[(strip, piece.column)].device.width
-            spans.append(_place_y(strip, _edge(strip), _edge(strip) + w))
+            spans.append(_place_y(strip, *_span(strip, w)))
         pad_y = T.POLY_CONTACT_Y if piece.channel == "lower" else T.HEIGHT - T.POLY_CONTACT_Y
         y0 = min(min(s[0] for s in spans) - R["poly.endcap"], pad_y)
         y1 = max(max(s[1] for s in spans) + R["poly.endcap"], pad_y)

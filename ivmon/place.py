@@ -59,6 +59,7 @@ class Placement:
     pieces: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
     passages: tuple = ()        # contact indices widened so that li1 crosses the channels there
+    route_order: int = 0        # the router's net order to try first
     subckt: object = None
 
     @property
@@ -151,6 +152,10 @@ def read_plan(plan_path, cdl_path=None):
             or len(set(passages)) != len(passages)):
         raise PlanError(f"{plan_path}: passages must be distinct contact indices between 1 and {len(columns) - 1}")
     placement.passages = tuple(sorted(passages))
+    route_order = plan.get("route_order", 0)
+    if not isinstance(route_order, int) or isinstance(route_order, bool) or not 0 <= route_order <= 2:
+        raise PlanError(f"{plan_path}: route_order must be 0, 1 or 2")
+    placement.route_order = route_order
 
     # FINGERS
     used = {}

@@ -332,26 +332,36 @@ def _negotiate(make_grid, problem, order, rounds):
     return grid, negotiation, conflicts
 
 
-def route(make_grid, problem, order, rounds=120, orders=3):
+def route(make_grid, problem, order, rounds=120, orders=3, first=0):
     """Negotiated routing: every net is ripped up and routed again until no two conflict.
 
     When one net order does not settle, the same rounds run again with the order
-    reversed and then rotated, so the result stays deterministic.
+    reversed and then rotated, so the result stays deterministic. `first` names the
+    order tried first, which a plan can give once its search has seen that order settle.
+    Returns the grid, the shapes of each net and the order that settled.
     """
     order = list(order)
     tries = [order, order[::-1], order[len(order) // 2:] + order[:len(order) // 2]][:orders]
-    for attempt in tries:
+    if not 0 <= first < len(tries):
+        raise RouteError(f"no net order {first}: there are {len(tries)}")
+    attempts = [(k, tries[k]) for k in range(first, len(tries))] + [(k, tries[k]) for k in range(first)]
+    first_conflicts = None
+    for settled, attempt in attempts:
         grid, negotiation, conflicts = _negotiate(make_grid, problem, attempt, rounds)
         if not conflicts:
             break
+        if first_conflicts is None:
+            first_conflicts = (grid, conflicts)
     if conflicts:
         worst = max(conflicts, key=lambda n: len(conflicts[n]))
-        raise RouteError(f"net {worst} cannot be routed without conflict "
-                         f"({len(conflicts)} nets still conflict after {rounds} rounds in {len(tries)} orders)")
+        error = RouteError(f"net {worst} cannot be routed without conflict "
+                           f"({len(conflicts)} nets still conflict after {rounds} rounds in {len(tries)} orders)")
+        error.grid, error.conflicts = first_conflicts     # those of the order tried first
+        raise error
     routed = {}
     for net in order:
         nodes, vias = negotiation.paths[net]
         routed[net] = _shapes(grid, net, nodes, vias)
         for shape in routed[net]:
             grid.add(shape)
-    return grid, routed
+    return grid, routed, settled

@@ -23,7 +23,11 @@ X_PHASES = 17                # 0.46 mod 0.34 repeats after 17 sites
 
 # STRIPS (lower half)
 NDIFF_EDGE = 235             # n-diffusion starts here, poly end-caps keep 105 from the cell edge
-PDIFF_EDGE = 1485            # p-diffusion starts here, 180 inside the n-well
+# p fingers hang from PDIFF_TOP, so that the channel below them is left to li1, unless that
+# would take them below PDIFF_FLOOR (180 inside the n-well); then they stand on the floor.
+# The narrow fingers' poly end-caps keep 210 apart across the VPWR rail.
+PDIFF_FLOOR = 1485
+PDIFF_TOP = 2485
 
 # COLUMNS
 GATE_PITCH = 480             # contacted gate pitch; 480 lets poly pads sit side by side
@@ -33,7 +37,7 @@ EDGE_KEEP = 135              # diffusion keeps this far from a side edge (half o
 
 # CONTACT ROWS (lower half, centres)
 NCONTACT_Y = 425
-PCONTACT_Y = (1700, 2040, 2380)
+PCONTACT_ROWS = 2            # p contact rows, counted down from the top of the finger
 POLY_CONTACT_Y = 935
 
 # IMPLANTS (lower half)

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches" / "function"))
 
+import cnff_1  # noqa: E402
 import errsticky4_1  # noqa: E402
 import tdff_1  # noqa: E402
 from function_bench import (HIGH, LOW, RAMP, SETUP, VDD, Bench, Failure, bisect, check_log,  # noqa: E402
@@ -156,7 +157,7 @@ def test_netlist_with_other_port_order_fails(tmp_path):
 
 
 def test_schematics_convert_with_their_ports(tmp_path):
-    for module in (tdff_1, errsticky4_1):
+    for module in (tdff_1, cnff_1, errsticky4_1):
         cell = module.__name__
         target = prepare(tmp_path / cell, cell, module.PORTS, cdl=ROOT / "cells" / f"{cell}.cdl")
         assert "sky130_fd_pr__pfet_01v8_hvt w=1.05 l=0.15" in target.read_text()
@@ -289,6 +290,70 @@ def test_window_fails_on_a_detection_hole():
         tdff_1.window(Hole(40e-12, 600e-12), tdff_1.SETTINGS[CORNER], True)
 
 
+# CNFF_1 WINDOW ON A MODEL OF THE CELL
+class CanaryBench:
+    """Answers window runs from ideal flops: the main flop takes D moved up to `main` from the
+    edge, the canary up to `canary`, and ERR is their XOR."""
+
+    def __init__(self, canary, main, undecided=(1.0, 1.0), err_alone=False):
+        self.canary, self.main, self.undecided, self.err_alone = canary, main, undecided, err_alone
+        self.runs, self.fresh = 0, 0
+
+    def simulate(self, name, sources, stop, probes, fresh=False):
+        self.runs += 1
+        self.fresh += fresh
+        time = np.arange(0.0, stop + 5e-12, 10e-12)
+        waves = {"time": time}
+        for pin, (start, events) in sources.items():
+            points = [(0.0, start)]
+            for moment, value in sorted(events):
+                points += [(moment - RAMP / 2, points[-1][1]), (moment + RAMP / 2, value)]
+            waves[pin] = np.interp(time, [point[0] for point in points], [point[1] * VDD for point in points])
+        start, [(moment, _)] = sources["d"]
+        offset = moment - (cnff_1.START + cnff_1.SETTINGS[CORNER].period)
+        main, canary = offset <= self.main, offset <= self.canary
+        err = (main != canary) or (self.err_alone and not main)
+        waves["q"] = np.full(len(time), VDD * (1 - start if main else start))
+        waves["err"] = np.full(len(time), VDD * (0.5 if self.undecided[0] <= offset <= self.undecided[1] else err))
+        return waves
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_canary_window_of_a_model(rising):
+    bench = CanaryBench(-310e-12, 35e-12)
+    canary, main, inside, before, undecided = cnff_1.window(bench, cnff_1.SETTINGS[CORNER], rising)
+    assert canary == pytest.approx(-310e-12, abs=1140e-12 / 2 ** 8)
+    assert main == pytest.approx(35e-12, abs=360e-12 / 2 ** 8)
+    assert before < canary < inside <= main
+    assert bench.fresh == 2 and undecided == []
+
+
+def test_canary_catching_after_the_main_flop_fails():
+    with pytest.raises(Failure, match="canary edge: .*ERR high while Q kept its value"):
+        cnff_1.window(CanaryBench(-20e-12, -100e-12), cnff_1.SETTINGS[CORNER], True)
+
+
+def test_main_flop_missing_in_the_canary_bracket_fails():
+    with pytest.raises(Failure, match="canary edge: .*the main flop missed D moved -60.0 ps"):
+        cnff_1.window(CanaryBench(-500e-12, -100e-12), cnff_1.SETTINGS[CORNER], True)
+
+
+def test_canary_edge_outside_its_bracket_fails():
+    with pytest.raises(Failure, match="canary edge: the edge is outside the bracket"):
+        cnff_1.window(CanaryBench(-1300e-12, 35e-12), cnff_1.SETTINGS[CORNER], True)
+
+
+def test_err_without_a_change_of_q_fails():
+    with pytest.raises(Failure, match="ERR high while Q kept its value"):
+        cnff_1.window(CanaryBench(-310e-12, 35e-12, err_alone=True), cnff_1.SETTINGS[CORNER], False)
+
+
+def test_undecided_fresh_canary_run_fails():
+    bench = CanaryBench(-310e-12, 35e-12, undecided=(-1250e-12, -1150e-12))
+    with pytest.raises(Failure, match="ERR 0.640 V"):
+        cnff_1.Window(bench, cnff_1.SETTINGS[CORNER], True).run(-1200e-12, "before", fresh=True)
+
+
 # ERRSTICKY4_1 SEQUENCE
 def test_sticky_sequence_sets_with_every_input():
     sources, blocks = errsticky4_1.sequence()
@@ -299,3 +364,9 @@ def test_sticky_sequence_sets_with_every_input():
     for index in range(4):
         assert any(level == 1 for _, level in sources[f"e{index}"][1])
     assert errsticky4_1.edge(errsticky4_1.EDGES - 1) - SETUP > max(moment for moment, _ in sources["reset_b"][1])
+
+
+def test_waves_are_written_with_enough_digits_for_tiny_steps(tmp_path):
+    bench = Bench("cnff_1", CORNER, tmp_path, cnff_1.PINS, cnff_1.OUTPUTS, 5e-12, 20e-12)
+    _, control = bench.deck("one", {"clk": cnff_1.clock(5e-9, 1), "d": (0, [])}, 1e-9, cnff_1.PROBES)
+    assert "set numdgt=14" in control

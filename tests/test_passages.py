@@ -73,3 +73,14 @@ def test_strap_joins_the_contacts_clear_of_the_poly_contacts(tmp_path):
     for strap in straps:
         assert strap.x1 - strap.x0 >= R["li.width"]
         assert not any(strap.too_close(other, R["li.space"]) for other in poly_li1)
+
+
+@pytest.mark.parametrize("order", ["route_order = 3", "route_order = -1", 'route_order = "1"', "route_order = true"])
+def test_garbled_route_order_stops(tmp_path, order):
+    with pytest.raises(PlanError, match="route_order must be 0, 1 or 2"):
+        _plan(tmp_path, (FIRST, EMPTY, SECOND, EMPTY), order)
+
+
+def test_route_order_reads_back(tmp_path):
+    assert _plan(tmp_path, (FIRST, EMPTY, SECOND, EMPTY), "route_order = 2").route_order == 2
+    assert _plan(tmp_path, (FIRST, EMPTY, SECOND, EMPTY)).route_order == 0

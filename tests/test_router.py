@@ -28,7 +28,7 @@ def _setup(walls):
 def test_open_net_routes_clear_of_other_nets():
     wall = [Rect("li1", 1400, 0, 1570, 2040, "W")]
     make_grid, problem = _setup(wall)
-    grid, routed = router.route(make_grid, problem, ["A"])
+    grid, routed, _ = router.route(make_grid, problem, ["A"])
     shapes = routed["A"]
     assert any(s.layer == "met1" for s in shapes), "the li1 wall must be crossed on met1"
     for shape in shapes:
@@ -56,9 +56,26 @@ def test_two_crossing_nets_are_negotiated_apart():
         return grid
 
     problem = _problem(make_grid(), pads)
-    grid, routed = router.route(make_grid, problem, ["A", "B"])
+    grid, routed, _ = router.route(make_grid, problem, ["A", "B"])
     space = {"li1": 170, "met1": 140}
     for a in routed["A"]:
         for b in routed["B"]:
             if a.layer == b.layer and a.layer in space:
                 assert not a.too_close(b, space[a.layer])
+
+
+def test_first_order_is_tried_first_and_named():
+    wall = [Rect("li1", 1400, 0, 1570, 2040, "W")]
+    make_grid, problem = _setup(wall)
+    _, default, settled = router.route(make_grid, problem, ["A"])
+    assert settled == 0
+    _, hinted, settled = router.route(make_grid, problem, ["A"], first=2)
+    assert settled == 2
+    assert sorted(hinted["A"], key=repr) == sorted(default["A"], key=repr)
+
+
+@pytest.mark.parametrize("first", [-1, 3])
+def test_order_out_of_range_stops(first):
+    make_grid, problem = _setup([])
+    with pytest.raises(router.RouteError, match=f"no net order {first}"):
+        router.route(make_grid, problem, ["A"], first=first)

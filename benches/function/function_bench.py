@@ -20,6 +20,10 @@ LOG_ERRORS = re.compile(r"error|aborted|too small|singular|unknown|could not fin
 # The kit expects HSPICE compatibility for its nf and w handling.
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
+# wrdata prints 9 digits by default, which writes the sub-femtosecond steps that ngspice takes
+# at a source's corner as equal times.
+OUTPUT = ["set wr_singlescale", "set wr_vecnames", "set numdgt=14"]
+
 
 class Failure(Exception):
     pass
@@ -103,7 +107,7 @@ class Session:
             raise Failure("ngspice is not installed") from None
         self.commands = 0
         try:
-            self.command([f"source {deck}", "set wr_singlescale", "set wr_vecnames"], f"loading {deck}")
+            self.command([f"source {deck}"] + OUTPUT, f"loading {deck}")
         except Failure:
             self.close()
             raise
@@ -164,8 +168,7 @@ class Bench:
                    f"xdut {' '.join(self.pins)} {self.cell}"]
         circuit += [f"v{pin} {pin} 0 {pwl(*events)}" for pin, events in sources.items()]
         circuit += [f"c{pin} {pin} 0 {LOAD:g}" for pin in self.outputs]
-        control = [".control", "set wr_singlescale", "set wr_vecnames", self.analysis(stop), self.write(name, probes),
-                   ".endc"]
+        control = [".control"] + OUTPUT + [self.analysis(stop), self.write(name, probes), ".endc"]
         return circuit, control
 
     def analysis(self, stop):

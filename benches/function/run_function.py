@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from function_bench import CORNERS, LOAD, RAMP, REPO, SETUP, VDD, Bench, Failure, prepare  # noqa: E402
 
-CELLS = ("tdff_1", "errsticky4_1")
+CELLS = ("tdff_1", "cnff_1", "errsticky4_1")
 WORKERS = 2
 
 
@@ -47,7 +47,7 @@ def job(cell, corner, run, netlist, schematic=False):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="function benches of tdff_1 and errsticky4_1")
+    parser = argparse.ArgumentParser(description="function benches of tdff_1, cnff_1 and errsticky4_1")
     parser.add_argument("--cell", choices=CELLS, action="append")
     parser.add_argument("--corner", choices=sorted(CORNERS), action="append")
     parser.add_argument("--schematic", action="store_true",

@@ -114,7 +114,8 @@ def pin_out(name, function, body):
             '            power_down_function : "(!VPWR + VGND)";\n            related_ground_pin : "VGND";\n'
             '            related_power_pin : "VPWR";\n' + body + '        }\n')
 
-def tdff(area, scale, window):
+def two_flops(cell, second, area, scale, window):
+    """tdff_1 or cnff_1: a main ff and a second ff (the pulsed latch or the canary) on CLK."""
     open_r, open_f, close_r, close_f = window
     d_extra = (f'            detection_window_open_rise : {open_r:.4f};  /* ns after the rising CLK edge */\n'
                f'            detection_window_open_fall : {open_f:.4f};\n'
@@ -124,12 +125,12 @@ def tdff(area, scale, window):
                '            /* MAIN FLOP SETUP, WINDOW CLOSE AS HOLD */\n'
                + check("setup_rising", "CLK", [v * scale for v in (0.12, 0.20, 0.09, 0.17)])
                + check("hold_rising", "CLK", (close_r, close_r, close_f, close_f)))
-    return (f'    cell ("tdff_1") {{\n        area : {area:.4f};\n'
+    return (f'    cell ("{cell}") {{\n        area : {area:.4f};\n'
             '        ff ("IQ", "IQN") {\n            clocked_on : "CLK";\n            next_state : "D";\n        }\n'
-            '        ff ("IT", "ITN") {\n            clocked_on : "CLK";\n            next_state : "D";\n        }\n'
+            f'        ff ("{second}", "{second}N") {{\n            clocked_on : "CLK";\n            next_state : "D";\n        }}\n'
             + PG + "\n" + pin_in("CLK", 0.0019, True) + "\n" + pin_in("D", 0.0030, extra=d_extra) + "\n"
             + pin_out("Q", "IQ", arc("CLK", "rising_edge", "non_unate", delay(scale))) + "\n"
-            + pin_out("ERR", "(IQ^IT)", '\n            /* ERR FROM A LATE D, CLEARED AT THE NEXT RISING EDGE */\n'
+            + pin_out("ERR", f"(IQ^{second})", '\n            /* ERR FROM A LATE D, CLEARED AT THE NEXT RISING EDGE */\n'
                       + arc("CLK", "rising_edge", "non_unate", delay(scale * 1.3)))
             + '    }\n')
 
@@ -159,6 +160,7 @@ DEFINES = ("    define(detection_window_open_rise, pin, float);\n    define(dete
            "    define(detection_window_close_edge, pin, string);\n")
 CORNERS = {"tt_025C_1v28": ("25.000000000", 1.0, (-0.02, -0.06, 0.53, 0.67)),
            "ss_n40C_1v28": ("-40.000000000", 3.3, (-0.04, -0.06, 1.10, 1.50))}
+CANARY_WINDOWS = {"tt_025C_1v28": (-0.42, -0.33, 0.05, -0.02), "ss_n40C_1v28": (-1.13, -0.74, 0.04, -0.07)}
 
 def area(lef):
     """Cell area in um2 from the SIZE of a LEF macro."""
@@ -178,23 +180,28 @@ def edff_cell(corner):
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(prog="python3 tests/cases/liberty_stubs.py")
-    parser.add_argument("--library", type=Path,
-                        help="also write ivmon__CORNER.lib with edff_1, tdff_1 and errsticky4_1 into this folder")
+    parser.add_argument("--library", type=Path, help="also write ivmon__CORNER.lib with edff_1, tdff_1, cnff_1 "
+                                                         "and errsticky4_1 into this folder")
     args = parser.parse_args()
     area_t, area_e = area(ROOT / "lef" / "tdff_1.lef"), area(ROOT / "lef" / "errsticky4_1.lef")
+    area_c = area(ROOT / "lef" / "cnff_1.lef")
     old_defines = ("    define(detection_window_open, pin, float);\n    define(detection_window_close, pin, float);\n"
                    "    define(detection_window_close_edge, pin, string);\n")
     for corner, (temp, scale, window) in CORNERS.items():
-        tdff_text, sticky_text = tdff(area_t, scale, window), sticky(area_e, scale)
+        tdff_text, sticky_text = two_flops("tdff_1", "IT", area_t, scale, window), sticky(area_e, scale)
+        cnff_text = two_flops("cnff_1", "IC", area_c, scale, CANARY_WINDOWS[corner])
         (CASES / f"tdff_1_stub_{corner}.lib").write_text(
             HEADER.format(cells="tdff_1", corner=corner, name="tdff_1", temp=temp, defines=DEFINES)
             + "\n" + tdff_text + "}\n")
+        (CASES / f"cnff_1_stub_{corner}.lib").write_text(
+            HEADER.format(cells="cnff_1", corner=corner, name="cnff_1", temp=temp, defines=DEFINES)
+            + "\n" + cnff_text + "}\n")
         (CASES / f"errsticky4_1_stub_{corner}.lib").write_text(
             HEADER.format(cells="errsticky4_1", corner=corner, name="errsticky4_1", temp=temp, defines="")
             + "\n" + sticky_text + "}\n")
         if args.library:
             args.library.mkdir(parents=True, exist_ok=True)
             (args.library / f"ivmon__{corner}.lib").write_text(
-                HEADER.format(cells="edff_1, tdff_1 and errsticky4_1", corner=corner, name="ivmon", temp=temp,
-                              defines=old_defines + DEFINES)
-                + "\n" + edff_cell(corner) + "\n" + tdff_text + "\n" + sticky_text + "}\n")
+                HEADER.format(cells="edff_1, tdff_1, cnff_1 and errsticky4_1", corner=corner, name="ivmon",
+                              temp=temp, defines=old_defines + DEFINES)
+                + "\n" + edff_cell(corner) + "\n" + tdff_text + "\n" + cnff_text + "\n" + sticky_text + "}\n")

@@ -6,10 +6,10 @@ Every cell is generated in Python with gdstk from a CDL schematic and a placemen
 
 | Cell | Function | Sites | State |
 |---|---|---|---|
-| edff_1 | master-slave flop with a shadow latch that is open while CLK is high, ERR = Q xor shadow | 26 | drawn, passes drc, lvs, pex, lef and original |
+| edff_1 | master-slave flop with a shadow latch that is open while CLK is high, ERR = Q xor shadow | 24 | drawn, passes drc, lvs, pex, lef and original |
 | tdff_1 | master-slave flop with a pulsed latch that is open for a fixed time after the rising CLK edge, ERR = Q xor pulsed latch | 29 | drawn, passes drc, lvs, pex, lef and original |
+| cnff_1 | master-slave flop with a canary flop that takes D through a delay line, ERR = Q xor canary | 29 | drawn, passes drc, lvs, pex, lef and original |
 | errsticky4_1 | sticky OR: ERR takes ERR or E0 to E3 at each rising CLK edge, RESET_B low clears it | 27 | drawn, passes drc, lvs, pex, lef and original |
-| cnff_1 | canary flop | | planned |
 | edff_2, edff_4, edff_4h, tdff_2, cnff_2 | larger drives | | planned |
 
 What is not met yet is listed in `signoff/pending`.
@@ -55,6 +55,6 @@ Only a run of `signoff run signoff/ivmon.toml` whose last line is `SIGNOFF PASS`
 ## A new cell
 
 1. Write `cells/CELL.cdl` with ports in the order CLK D VGND VNB VPB VPWR Q ERR (or the collector's).
-2. Run `python -m ivmon.plansearch CELL`, which writes `cells/CELL.toml`: the gate columns from left to right, each naming the device in `n_lower`, `p_lower`, `p_upper` and `n_upper`, the passages (contact columns widened by 0.24 um so that an li1 strap joins an n and a p contact of one net across the channel), and the pins as li1 bars on met1 tracks, each on its own net's contact. The search places the pins with the devices, then routes the plan, moving a pin beside the worst conflicts or adding an empty column until it routes or the cell would pass 29 sites. The command it was run with stands in the plan's first line. Run it with a few seeds, because the plans differ a great deal: for tdff_1, two of six seeds routed within 29 sites.
+2. Run `python -m ivmon.plansearch CELL`, which writes `cells/CELL.toml`: the gate columns from left to right, each naming the device in `n_lower`, `p_lower`, `p_upper` and `n_upper`, the passages (contact columns widened by 0.24 um so that an li1 strap joins an n and a p contact of one net across the channel), the router's net order that settled (`route_order`), and the pins as li1 bars on met1 tracks, each on its own net's contact. The search places the pins with the devices and routes the plan. Each time the routing fails it takes the narrowest remedy beside the worst conflicts: it moves a pin, widens a contact column into a passage, or adds an empty column, until the plan routes or the cell would pass 29 sites. The command it was run with stands in the plan's first line. Run it with a few seeds, because the plans differ a great deal.
 3. `make gds lef`, then `python -m ivmon.pinaccess lef/CELL.lef` and `signoff run signoff/ivmon.toml --only drc,lvs,lef`.
 4. Add the cell to `library.cells` in `signoff/ivmon.toml` and a function bench under `benches/function/`.
