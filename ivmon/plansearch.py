@@ -475,6 +475,7 @@ def main(argv=None):
         # Each failed routing moves a pin beside the worst conflicts, widens a contact column
         # there into a passage, or adds an empty column there, the narrowest remedy first.
         passages = []
+        refused = set()             # passages that took a pin's only room
         banned = defaultdict(set)
         moves = 0
         for _ in range(args.spread + args.pin_moves + args.passages + 1):
@@ -488,6 +489,7 @@ def main(argv=None):
                     print(f"{error}, no plan", file=sys.stderr)
                     return 1
                 print(f"{args.cell}: {error}, dropping passage {passages[-1]}")
+                refused.add(passages[-1])
                 passages = passages[:-1]
                 continue
             text = plan_text(args.cell, columns, pins, command, passages)
@@ -514,16 +516,17 @@ def main(argv=None):
             # then a passage within two columns, where an n and a p contact of one net face each other
             room = sites_for(len(columns), len(passages) + 1) <= T.MAX_SITES
             open_pairs = [index for index in passages_for(placement)
-                          if index not in passages and abs(2 * index - 2 * hot - 1) <= 5]
+                          if index not in passages and index not in refused and abs(2 * index - 2 * hot - 1) <= 5]
             if open_pairs and room and len(passages) < args.passages:
                 index = min(open_pairs, key=lambda k: abs(2 * k - 2 * hot - 1))
-                passages = sorted(passages + [index])
+                passages = passages + [index]
                 print(f"{args.cell}: conflicts near column {hot}, widening contact column {index} into a passage")
                 continue
 
             print(f"{args.cell}: conflicts near column {hot}, adding an empty column there")
             columns.insert(hot, {})
             passages = [index if index <= hot else index + 1 for index in passages]
+            refused = {index if index <= hot else index + 1 for index in refused}
             hints = {pin: (column + (column >= hot), on_diffusion, half)
                      for pin, (column, on_diffusion, half) in hints.items()}
             shifted = defaultdict(set)
