@@ -471,13 +471,15 @@ that placement. Three things changed:
   each other into a passage, as long as the cell stayed within 29 sites, and only then routed.
   Now it routes first, and after each failed routing it moves a pin beside the worst
   conflicts, widens a contact column there into a passage, or adds an empty column there, the
-  narrowest remedy first.
+  narrowest remedy first. A passage that takes the only room of a pin is dropped and not
+  tried again.
 - The p fingers hang from the top of their strip (at 2.485 um in the lower half, mirrored in
   the upper), or stand 180 nm inside the n-well where they are too wide to hang, and carry at
   most two contact rows. The channel between a row of poly contacts and the p contacts above
-  it then holds at least one li1 track along the whole cell, besides the six met1 tracks of
-  each half. Before, every contact of a 1.05 um finger came down to the channel, li1 could
-  only cross it, and all wiring along the cell was on met1.
+  it then holds at least one li1 track along the cell, broken only where a passage's strap
+  crosses it, besides the six met1 tracks of each half (``tests/test_strips.py``). Before,
+  the li1 over the contacts of every p finger came within 0.425 um of the li1 over the poly
+  contacts, li1 could only cross the channel, and all wiring along the cell was on met1.
 - The plan names the net order that settled in the search (``route_order``), and the router
   tries that order first. A plan without it starts at the first order, as before.
 
@@ -505,3 +507,54 @@ that placement. Three things changed:
      - 21
      - 8 passages, 28 sites, routed
      - no passage, 24 sites, routed
+   * - cnff_1
+     - 1
+     - 25
+     - pins ERR, Q and Q moved, an empty column added, no plan within 29 sites
+     - pins Q, ERR and ERR moved, three passages and an empty column added, no plan within 29
+       sites
+   * - cnff_1
+     - 2
+     - 26
+     - an empty column added, no plan within 29 sites
+     - pins Q, CLK and Q moved, a passage and an empty column added, no plan within 29 sites
+   * - cnff_1
+     - 3
+     - 24
+     - a passage dropped for the room of pin ERR, an empty column added, no plan within 29
+       sites
+     - a passage taken and dropped for the room of pin ERR, pins CLK, Q and D moved, three
+       passages and two empty columns added, no plan within 29 sites
+   * - cnff_1
+     - 4
+     - 25
+     - pin D moved twice, an empty column added, no plan within 29 sites
+     - a passage and two empty columns added, no plan within 29 sites
+   * - cnff_1
+     - 5
+     - 26
+     - pin ERR moved, an empty column added, no plan within 29 sites
+     - no passage, 29 sites, routed at the first try (``cells/cnff_1.toml``)
+   * - cnff_1
+     - 6
+     - 25
+     - pin Q moved, an empty column added, no plan within 29 sites
+     - two passages added and pin D moved, 29 sites, routed
+   * - cnff_1
+     - 7
+     - 24
+     - an empty column added, no plan within 29 sites
+     - three empty columns added and pin Q moved, no plan within 29 sites
+
+Before, no seed of cnff_1 routed within 29 sites, and edff_1 came out at 27 or 28 sites, wider
+than the 26 of its plan of commit 7d84999, because the passages were taken whether the routing
+needed them or not. After, two of seven seeds of cnff_1 routed within 29 sites, and edff_1
+came out at 24 or 25 sites, so edff_1 was re-planned with seed 1 (24 sites, 60.06 um2 against
+65.06). The after runs of seeds 1, 2 and 4 to 7 used the search before its last change, which
+stops a dropped passage from being tried again; none of them dropped a passage, so the change
+does not touch their results, and seed 3, which did, was run again with it. The searches ran
+up to ten at a time on an 8-core machine, so their times are not given. The edff_1 runs of
+the same seeds on the generator with the passages taken after a failed routing but the p
+fingers still standing on the floor of their strip gave the same 24, 25 and 24 sites; on that
+generator cnff_1 routed for none of seeds 1 to 7, which is what the li1 along the channels
+changed.
