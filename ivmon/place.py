@@ -4,6 +4,7 @@ from pathlib import Path
 
 from ivmon import template as T
 from ivmon.netlist import read_cell
+from ivmon.router import ORDERS
 
 STRIPS = ("n_lower", "p_lower", "p_upper", "n_upper")
 
@@ -153,8 +154,8 @@ def read_plan(plan_path, cdl_path=None):
         raise PlanError(f"{plan_path}: passages must be distinct contact indices between 1 and {len(columns) - 1}")
     placement.passages = tuple(sorted(passages))
     route_order = plan.get("route_order", 0)
-    if not isinstance(route_order, int) or isinstance(route_order, bool) or not 0 <= route_order <= 2:
-        raise PlanError(f"{plan_path}: route_order must be 0, 1 or 2")
+    if not isinstance(route_order, int) or isinstance(route_order, bool) or not 0 <= route_order < ORDERS:
+        raise PlanError(f"{plan_path}: route_order must be a net order from 0 to {ORDERS - 1}")
     placement.route_order = route_order
 
     # FINGERS

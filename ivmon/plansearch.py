@@ -427,9 +427,7 @@ def _hottest_column(placement):
     where most conflicts sit, None)."""
     try:
         return None, cell.build(placement).route_order
-    except router.RouteError as error:
-        if not hasattr(error, "conflicts"):
-            raise
+    except router.Unsettled as error:
         grid, conflicts = error.grid, error.conflicts
     count = Counter()
     for points in conflicts.values():

@@ -24,6 +24,14 @@ class RouteError(Exception):
     pass
 
 
+class Unsettled(RouteError):
+    """No net order settled; `grid` and `conflicts` are those of the order tried first."""
+
+    def __init__(self, message, grid, conflicts):
+        super().__init__(message)
+        self.grid, self.conflicts = grid, conflicts
+
+
 class Grid:
     """Grid points on li1 and met1, and which net may use each.
 
@@ -120,6 +128,7 @@ REACH_X, REACH_Y = 2, 3
 VIA_REACH_X, VIA_REACH_Y = 3, 4
 PRESSURE_GROWTH = 1.3
 HISTORY_STEP = 1.0
+ORDERS = 3                   # the net order as given, reversed, and rotated by half
 
 
 class Negotiation:
@@ -332,7 +341,7 @@ def _negotiate(make_grid, problem, order, rounds):
     return grid, negotiation, conflicts
 
 
-def route(make_grid, problem, order, rounds=120, orders=3, first=0):
+def route(make_grid, problem, order, rounds=120, orders=ORDERS, first=0):
     """Negotiated routing: every net is ripped up and routed again until no two conflict.
 
     When one net order does not settle, the same rounds run again with the order
@@ -354,10 +363,9 @@ def route(make_grid, problem, order, rounds=120, orders=3, first=0):
             first_conflicts = (grid, conflicts)
     if conflicts:
         worst = max(conflicts, key=lambda n: len(conflicts[n]))
-        error = RouteError(f"net {worst} cannot be routed without conflict "
-                           f"({len(conflicts)} nets still conflict after {rounds} rounds in {len(tries)} orders)")
-        error.grid, error.conflicts = first_conflicts     # those of the order tried first
-        raise error
+        raise Unsettled(f"net {worst} cannot be routed without conflict "
+                        f"({len(conflicts)} nets still conflict after {rounds} rounds in {len(tries)} orders)",
+                        *first_conflicts)
     routed = {}
     for net in order:
         nodes, vias = negotiation.paths[net]

@@ -220,6 +220,19 @@ def test_confirmation_fails_when_the_runs_disagree():
         confirm(detect, 417e-12, 437e-12)
 
 
+# MODELS OF THE CELLS
+def ideal_waves(sources, stop):
+    """The ramps of every logic source on a 10 ps grid up to `stop`."""
+    time = np.arange(0.0, stop + 5e-12, 10e-12)
+    waves = {"time": time}
+    for pin, (start, events) in sources.items():
+        points = [(0.0, start)]
+        for moment, value in sorted(events):
+            points += [(moment - RAMP / 2, points[-1][1]), (moment + RAMP / 2, value)]
+        waves[pin] = np.interp(time, [point[0] for point in points], [point[1] * VDD for point in points])
+    return waves
+
+
 # TDFF_1 WINDOW ON A MODEL OF THE CELL
 class ModelBench:
     """Answers window runs from an ideal detector with a window from `opening` to `closing`."""
@@ -232,13 +245,8 @@ class ModelBench:
     def simulate(self, name, sources, stop, probes, fresh=False):
         self.runs += 1
         self.fresh += fresh
-        time = np.arange(0.0, stop + 5e-12, 10e-12)
-        waves = {"time": time}
-        for pin, (start, events) in sources.items():
-            points = [(0.0, start)]
-            for moment, value in sorted(events):
-                points += [(moment - RAMP / 2, points[-1][1]), (moment + RAMP / 2, value)]
-            waves[pin] = np.interp(time, [point[0] for point in points], [point[1] * VDD for point in points])
+        waves = ideal_waves(sources, stop)
+        time = waves["time"]
         start, [(moment, _)] = sources["d"]
         offset = moment - (tdff_1.START + tdff_1.SETTINGS[CORNER].period)
         closing = self.fresh_closing if fresh else self.closing
@@ -302,13 +310,8 @@ class CanaryBench:
     def simulate(self, name, sources, stop, probes, fresh=False):
         self.runs += 1
         self.fresh += fresh
-        time = np.arange(0.0, stop + 5e-12, 10e-12)
-        waves = {"time": time}
-        for pin, (start, events) in sources.items():
-            points = [(0.0, start)]
-            for moment, value in sorted(events):
-                points += [(moment - RAMP / 2, points[-1][1]), (moment + RAMP / 2, value)]
-            waves[pin] = np.interp(time, [point[0] for point in points], [point[1] * VDD for point in points])
+        waves = ideal_waves(sources, stop)
+        time = waves["time"]
         start, [(moment, _)] = sources["d"]
         offset = moment - (cnff_1.START + cnff_1.SETTINGS[CORNER].period)
         main, canary = offset <= self.main, offset <= self.canary

@@ -77,7 +77,7 @@ def test_strap_joins_the_contacts_clear_of_the_poly_contacts(tmp_path):
 
 @pytest.mark.parametrize("order", ["route_order = 3", "route_order = -1", 'route_order = "1"', "route_order = true"])
 def test_garbled_route_order_stops(tmp_path, order):
-    with pytest.raises(PlanError, match="route_order must be 0, 1 or 2"):
+    with pytest.raises(PlanError, match="route_order must be a net order from 0 to 2"):
         _plan(tmp_path, (FIRST, EMPTY, SECOND, EMPTY), order)
 
 

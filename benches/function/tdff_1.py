@@ -1,13 +1,9 @@
 from dataclasses import dataclass
 
-from function_bench import SETUP, Failure, bisect, confirm, crossing, level, logic, rising_edges, sample
+# run_function.py and the tests read the flop's ports, steps and clock from this module
+from flop_bench import MAX_STEP, OUTPUTS, PINS, PORTS, PROBES, START, STEP, clock, one_change, sequence  # noqa: F401
+from function_bench import Failure, bisect, confirm
 
-PORTS = ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q", "ERR")
-PINS = ("clk", "d", "vgnd", "vgnd", "vpwr", "vpwr", "q", "err")
-OUTPUTS = ("q", "err")
-PROBES = ("clk", "d", "q", "err")
-STEP, MAX_STEP = 5e-12, 20e-12
-START = 0.5e-9              # first rising CLK edge
 CLOSING_STEPS, OPENING_STEPS = 8, 7
 
 
@@ -29,27 +25,11 @@ SETTINGS = {
 EARLY = 150e-12
 
 
-def clock(period, edges):
-    rises = [START + index * period for index in range(edges)]
-    return 0, [(rise, 1) for rise in rises] + [(rise + period / 2, 0) for rise in rises]
-
-
 # FUNCTIONAL RUN
 def functional(bench, setting, late, name="functional"):
     """Early and late D changes in both directions, Q and ERR sampled before every edge."""
-    period = setting.period
-    rises = [START + index * period for index in range(7)]
-    d = (0, [(rises[1] - period / 4, 1), (rises[2] + late, 0), (rises[3] + late, 1), (rises[5] - period / 4, 0)])
     expected = [(0, 0), (1, 0), (1, 1), (0, 1), (1, 0), (0, 0)]     # Q and ERR before edges 1 to 6
-    waves = bench.simulate(name, {"clk": clock(period, 7), "d": d}, rises[6] + period / 4, PROBES)
-    edges = rising_edges(waves, 7)
-    wrong = []
-    for index, (q, err) in enumerate(expected, start=1):
-        moment = edges[index] - SETUP
-        got = (logic(waves, "q", moment), logic(waves, "err", moment))
-        if got != (q, err):
-            wrong.append(f"Q {got[0]} ERR {got[1]} before edge {index}, expected Q {q} ERR {err}")
-    return wrong
+    return sequence(bench, setting.period, late, expected, name)
 
 
 # WINDOW RUNS
@@ -66,22 +46,7 @@ class Window:
         self.undecided = []
 
     def run(self, offset, tag, fresh):
-        before = 0 if self.rising else 1
-        rises = [START + index * self.period for index in range(3)]
-        sources = {"clk": clock(self.period, 3), "d": (before, [(rises[1] + offset, 1 - before)])}
-        name = f"{'rise' if self.rising else 'fall'}_{tag}_{self.bench.runs + 1:02d}"
-        waves = self.bench.simulate(name, sources, rises[2] + self.period / 4, PROBES, fresh)
-        edges = rising_edges(waves, 3)
-        moved = crossing(waves, "d", self.rising, edges[0]) - edges[1]
-        moment = edges[2] - SETUP
-        q, err = level(waves, "q", moment), level(waves, "err", moment)
-        if err is None or q is None:
-            volts = sample(waves, "q", moment), sample(waves, "err", moment)
-            if fresh:
-                raise Failure(f"{name}: Q {volts[0]:.3f} V and ERR {volts[1]:.3f} V with D moved "
-                              f"{moved * 1e12:+.1f} ps after the edge")
-            self.undecided.append((moved, *volts))
-        return before, q, err, moved, name
+        return one_change(self.bench, self.period, self.rising, offset, tag, fresh, self.undecided)
 
     def closing(self, offset, fresh=False):
         before, q, err, moved, name = self.run(offset, "confirm" if fresh else "close", fresh)
