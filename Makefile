@@ -2,8 +2,8 @@
 
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-CELLS := $(basename $(notdir $(wildcard cells/*.toml)))
-GENERATOR := $(wildcard ivmon/*.py)
+CELLS := $(filter-out %.pins,$(basename $(notdir $(wildcard cells/*.toml))))
+GENERATOR := $(filter-out ivmon/characterise.py ivmon/liberty.py ivmon/spice.py ivmon/verilog.py,$(wildcard ivmon/*.py))
 
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/ivmon_site.lef
@@ -15,10 +15,10 @@ FUNCTION_CELLS := tdff_1 cnff_1 errsticky4_1
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup gds lef extract abutment unit function check test clean
+.PHONY: all setup gds lef extract lib verilog views abutment unit second function check test clean
 
 all: setup
-	@$(call timed,cells,$(MAKE) --no-print-directory -j$(JOBS) gds extract)
+	@$(call timed,cells,$(MAKE) --no-print-directory -j$(JOBS) gds extract verilog)
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -42,22 +42,49 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 	signoff extract signoff/ivmon.toml $*
 
+# CHARACTERISATION
+# `make lib` characterises every cell at both corners into build/lib, and `make views` copies the
+# Liberty and the Verilog generated from it to lib/ and verilog/. The characterisation takes longer
+# than CI's budget on two cores, so CI checks the committed Liberty and rebuilds only the Verilog.
+LIBS := build/lib/ivmon__tt_025C_1v28.lib build/lib/ivmon__ss_n40C_1v28.lib
+BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
+
+lib: $(LIBS)
+
+$(LIBS) &: $(EXTRACTED) $(wildcard cells/*.pins.toml) ivmon/characterise.py ivmon/liberty.py ivmon/spice.py
+	$(PYTHON) -m ivmon.characterise --jobs $(JOBS)
+
+verilog: $(BUILT_VERILOG)
+
+$(BUILT_VERILOG) &: lib/ivmon__tt_025C_1v28.lib ivmon/verilog.py
+	$(PYTHON) -m ivmon.verilog lib/ivmon__tt_025C_1v28.lib --out build/verilog
+
+views: lib
+	cp $(LIBS) lib/
+	$(PYTHON) -m ivmon.verilog lib/ivmon__tt_025C_1v28.lib --out build/verilog
+	cp $(BUILT_VERILOG) verilog/
+
 # CHECKS
 abutment: gds
 	$(PYTHON) -m ivmon.abut
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -m "not bench" tests
+
+# second simulations of the committed Liberty and of the cut-down load copies
+second:
+	$(PYTHON) -m pytest -q -s -m bench tests
 
 # a cell without a plan has no netlist yet, and the bench fails it by name
 function: $(filter $(EXTRACTED),$(FUNCTION_CELLS:%=build/extracted/%.spice))
 	$(PYTHON) benches/function/run_function.py
 
-check: gds extract
+check: gds extract verilog
 	signoff run signoff/ivmon.toml
 
-test: gds extract
+test: gds extract verilog
 	@$(call timed,unit tests,$(MAKE) --no-print-directory unit)
+	@$(call timed,second simulations,$(MAKE) --no-print-directory second)
 	@$(call timed,function benches,$(MAKE) --no-print-directory function)
 	@$(call timed,abutment,$(MAKE) --no-print-directory abutment)
 	@$(call timed,sign-off,$(MAKE) --no-print-directory check)

@@ -41,14 +41,23 @@ Where the part that covers a row is not built yet, the cover names that part and
      - index_2 runs from the four-copy load to the larger of ten times that load and the kit's
        largest load index for the flop of the same drive at that corner. The characteriser
        stops on a repeated index.
-     - Open. The characteriser and its test with a repeated index point
-       (``library:characterise:nldm``).
+     - Covered. ``ivmon.characterise`` builds index_2 that way at each corner, from the
+       charge over swing of the cell's own load pin, and stops on a point that does not
+       increase (``tests/test_characterise.py``: ``test_index_stops_on_a_point_that_does_not_increase``,
+       ``test_load_index_ends_at_the_larger_of_kit_and_ten_copies``, with the kit's load
+       exactly ten copies and just past it).
    * - R3. First slew point out of reach for heavy pins
      - high
      - index_1 starts at the edge the bare driver chain gives into the heaviest input of the
        library. The characteriser stops, and never clamps, when a target slew cannot be
        reached.
-     - Open. The characteriser (``library:characterise:nldm``).
+     - Covered. index_1 starts at the slowest edge that the bare chain gives into any input
+       of the library, with the other inputs at rest in either clock state (cnff_1 D at
+       tt_025C_1v28, tdff_1 D at ss_n40C_1v28), and a target faster than a pin's bare chain
+       stops the run with the pin and the point
+       (``test_slew_point_below_the_bare_chain_stops``). The cell's state loads the chain as
+       well, so an edge in a table run can come out slower than its point: the largest
+       deviation is printed for each cell and corner, and the run stops past 50 %.
    * - R4. Detector checks searched on Q
      - high
      - edff setup_falling and hold_falling and tdff hold_rising are searched on ERR and equal
@@ -61,14 +70,16 @@ Where the part that covers a row is not built yet, the cover names that part and
        CLK with next_state D, so ERR stays low in slow vectors as in the real cell, and
        detection is carried by the window attributes and benches. ERR arcs that slow vectors
        cannot reach are characterised from a late D transition.
-     - Partly run. The edff_1 stub passed logic and the function checks of liberty (see R5
-       run on the edff_1 stub). The tdff_1 stub showed the fault as the review predicted:
-       ``signoff``'s logic check cannot exercise tdff_1's ERR from slow vectors, so that item
-       stays open (``ivmon:logic:tdff_1/*``) and the function bench of tdff_1
-       (``make function``) drives ERR with late D transitions instead (see R5 runs on the
-       tdff_1 and errsticky4_1 stubs). The cnff_1 stub behaves as the tdff_1 stub
-       (``ivmon:logic:cnff_1/*`` stays open), and its function bench drives ERR with D
-       transitions inside and outside the canary's window (see R5 run on the cnff_1 stub).
+     - Covered. The characterised Liberty passes ``signoff``'s logic check for all four
+       cells at both corners. The stubs showed that slow vectors never give tdff_1's and
+       cnff_1's ERR two levels (see R5 runs on the stubs), so the Liberty states their second
+       flop by its complement (``ITN`` and ``ICN`` with next_state ``!D``, ERR =
+       ``IQ^!ITN``), which is the same function, and ``signoff/ivmon.toml`` starts both cells
+       in the state that Liberty takes at power-up (Q low, the pulsed latch or canary high,
+       ERR high). ERR then falls at the first edge, the logic check sees both levels, and the
+       arcs check exercises CLK to ERR falling. The CLK to ERR rise of tdff_1 and cnff_1 is
+       characterised from a late D transition (``cells/CELL.pins.toml``), and ``signoff``
+       reports it as not simulated, since no allowed input sequence shows it.
    * - R6. window_halved cannot fail its row
      - high
      - The fault moves tdff_1's closing edge halfway to its opening edge in the lib/ files of
@@ -97,8 +108,12 @@ Where the part that covers a row is not built yet, the cover names that part and
      - ``alter`` instead of reset, time steps from the edge rate, bracketed searches of about
        six steps and cut-down load copies. The stage budget is set again from the first cell
        timed at both corners on 2 cores.
-     - Open. The characteriser, timed at both corners on 2 cores
-       (``library:characterise:nldm``).
+     - Open. The characteriser uses ``alter``, time steps from the slot, searches from a
+       bracket with a fixed count of steps, and cut-down load copies that give CLK to Q and
+       CLK to ERR within 0.1 % of four whole copies
+       (``test_cut_load_copies_within_one_percent_of_whole_ones``, ``make second``). It is
+       still far over budget (see Characterisation run), so CI checks the committed Liberty
+       and does not rebuild it (``library:characterise:nldm``).
    * - F1. The tt hold corner cannot load
      - high
      - The platform copy prunes the ss Liberty to one explicit list that includes the flow's
@@ -113,7 +128,10 @@ Where the part that covers a row is not built yet, the cover names that part and
      - Transients start from .ic values, and every arc that one transient shows is taken from
        it. The characteriser reports transients and seconds a transient per cell and corner,
        against a target of 0.34 s a transient. CI still characterises every cell.
-     - Open. The characteriser and its timing report (``library:characterise:nldm``).
+     - Open. Each transient starts from forced storage nets and every arc that it shows is
+       taken from it, and the characteriser prints transients and seconds a transient for each
+       cell and corner. The run below took 1.7 to 2.8 s a transient for the flops and 0.8 s for
+       errsticky4_1, against 0.34 s (``library:characterise:nldm``).
    * - F3. Timed detector of tdff and cnff a cycle early
      - medium
      - cnff is modelled with a second register sampling D through a transport delay, and tdff
@@ -558,3 +576,67 @@ the same seeds on the generator with the passages taken after a failed routing b
 fingers still standing on the floor of their strip gave the same 24, 25 and 24 sites; on that
 generator cnff_1 routed for none of seeds 1 to 7, which is what the li1 along the channels
 changed.
+
+Characterisation run
+--------------------
+
+``python -m ivmon.characterise --jobs 8`` on an 8-core machine, edff_1 and tdff_1 run again
+four at a time after a fix to the falling-edge checks; ``s a transient`` is ngspice's time in
+the session over its transients, ``job`` the whole single-thread job.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Transients
+     - s a transient
+     - Job, s
+   * - edff_1
+     - tt_025C_1v28
+     - 1117
+     - 2.31
+     - 2600
+   * - tdff_1
+     - tt_025C_1v28
+     - 538
+     - 2.54
+     - 1380
+   * - cnff_1
+     - tt_025C_1v28
+     - 498
+     - 2.09
+     - 1050
+   * - errsticky4_1
+     - tt_025C_1v28
+     - 1775
+     - 0.80
+     - 1435
+   * - edff_1
+     - ss_n40C_1v28
+     - 1139
+     - 2.40
+     - 2746
+   * - tdff_1
+     - ss_n40C_1v28
+     - 517
+     - 2.81
+     - 1465
+   * - cnff_1
+     - ss_n40C_1v28
+     - 509
+     - 2.14
+     - 1101
+   * - errsticky4_1
+     - ss_n40C_1v28
+     - 1866
+     - 0.79
+     - 1491
+
+The eight jobs add up to 13,268 s of one core, about 111 minutes on 2 cores. Nine cells at
+both corners would take about 250 minutes there, against the 20-minute stage. The time goes
+into the table runs of the flops (each point simulates 18 to 20 input events with four load
+copies on both outputs) and into the constraint searches (edff_1 checks every falling-edge
+offset with the shadow storing either level, errsticky4_1 searches four E inputs). Sharing
+one search's bracket with the neighbouring pin and point, fewer events a table run and a
+leaner model file would each cut it; none of these is done yet.

@@ -1,0 +1,3 @@
+family = "flop"
+clock = "B
+inputs = ["A", "B"]

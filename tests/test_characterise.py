@@ -1,0 +1,210 @@
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ivmon.characterise import (CUT_LOAD_TOLERANCE, Characteriser, bare_job, compare_cut_load, bisect, check_index, cut_load, description_of, edge_times,
+                                excursion, geometric, kit_ranges, load_index, netlist_of, read_cell, settled,
+                                slew_index, worst)
+from ivmon.spice import VDD, Failure
+
+CASES = Path(__file__).parent / "cases"
+KIT_LIBERTY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+               / "sky130_fd_sc_hd__ss_n40C_1v28.lib")
+CORNER = "tt_025C_1v28"
+THRESHOLD = 123e-12
+
+
+# INDICES
+@pytest.mark.parametrize("values, message", [
+    ([1e-12, 2e-12, 2e-12, 3e-12], r"slew index: point 2 \(2e-12\) does not exceed point 1 \(2e-12\)"),
+    ([1e-12, 3e-12, 2.5e-12], r"slew index: point 2 \(2\.5e-12\) does not exceed point 1 \(3e-12\)"),
+])
+def test_index_stops_on_a_point_that_does_not_increase(values, message):
+    with pytest.raises(Failure, match=message):
+        check_index(values, "slew index")
+
+
+def test_slew_index_runs_from_the_bare_chain_to_the_kit():
+    points = slew_index(52e-12, 5e-9)
+    assert len(points) == 7 and all(high > low for low, high in zip(points, points[1:]))
+    assert (points[0], points[-1]) == (52e-12, 5e-9)
+
+
+@pytest.mark.parametrize("four_copies, kit_load, last", [
+    (4e-15, 93.85e-15, 93.85e-15),
+    (20e-15, 93.85e-15, 200e-15),
+    (9e-15, 10 * 9e-15, 10 * 9e-15),
+    (9e-15, 10 * 9e-15 * (1 + 1e-9), 10 * 9e-15 * (1 + 1e-9)),
+])
+def test_load_index_ends_at_the_larger_of_kit_and_ten_copies(four_copies, kit_load, last):
+    points = load_index(four_copies, kit_load)
+    assert len(points) == 7 and all(high > low for low, high in zip(points, points[1:]))
+    assert (points[0], points[-1]) == (four_copies, last)
+
+
+@pytest.mark.parametrize("first, last", [(1e-12, 1e-12), (2e-12, 1e-12)])
+def test_geometric_index_must_increase(first, last):
+    with pytest.raises(Failure, match="does not increase"):
+        geometric(first, last)
+
+
+# KIT RANGES
+def test_kit_ranges_of_the_kit_liberty():
+    slew, load = kit_ranges(KIT_LIBERTY)
+    assert slew == pytest.approx(5e-9, rel=1e-12)
+    assert load == pytest.approx(0.0938515e-12, rel=1e-12)
+
+
+def test_kit_ranges_skip_the_template_indices():
+    assert kit_ranges(CASES / "kit_without_flop.lib", "nokit__inv_1") == (pytest.approx(1.5e-9), pytest.approx(0.02e-12))
+
+
+def test_kit_ranges_of_a_missing_liberty_stop():
+    with pytest.raises(Failure, match="no kit Liberty .*absent.lib"):
+        kit_ranges(CASES / "absent.lib")
+
+
+def test_kit_ranges_without_the_flop_stop():
+    with pytest.raises(Failure, match="kit_without_flop.lib has no cell sky130_fd_sc_hd__dfxtp_1"):
+        kit_ranges(CASES / "kit_without_flop.lib")
+
+
+# DESCRIPTIONS
+def test_description_and_ports_are_read():
+    cell = read_cell("load_cut", CASES / "load_cut.spice", CASES / "load_cut.pins.toml")
+    assert cell.ports == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert (cell.clock, cell.load, cell.data) == ("B", "A", ["A"])
+
+
+@pytest.mark.parametrize("netlist, description, message", [
+    ("absent.spice", "load_cut.pins.toml", "load_cut: no netlist"),
+    ("garbled_netlist.spice", "load_cut.pins.toml", r"load_cut: .* holds no \.subckt load_cut"),
+    ("garbled_netlist_no_subckt.spice", "load_cut.pins.toml", r"load_cut: .* holds no \.subckt load_cut"),
+    ("load_cut.spice", "load_cut_stray_pin.pins.toml", "load_cut: pin E is not a port"),
+    ("load_cut.spice", "absent.pins.toml", "load_cut: no description"),
+    ("load_cut.spice", "garbled_description.pins.toml", "load_cut: .*garbled_description.pins.toml is garbled"),
+])
+def test_bad_cell_inputs_stop_with_the_cell_name(netlist, description, message):
+    with pytest.raises(Failure, match=message):
+        read_cell("load_cut", CASES / netlist, CASES / description)
+
+
+# SEARCHES
+@pytest.mark.parametrize("candidates", [[(2.0, "a"), (1.0, "b")], [(1.0, "b"), (2.0, "a")]])
+def test_worst_picks_the_largest(candidates):
+    assert worst(candidates) == (2.0, "a")
+
+
+def test_worst_keeps_the_first_on_a_tie_and_needs_a_candidate():
+    assert worst([(1.0, "a"), (1.0, "b")]) == (1.0, "a")
+    with pytest.raises(Failure, match="no side state"):
+        worst([])
+
+
+@pytest.mark.parametrize("good, bad", [(0.0, 400e-12), (400e-12, 0.0)])
+def test_bisect_straddles_the_threshold(good, bad):
+    found, missed = bisect(lambda value: (value > THRESHOLD) == (good > bad), good, bad, 6)
+    assert min(found, missed) <= THRESHOLD <= max(found, missed)
+    assert (found > missed) == (good > bad)
+    assert abs(found - missed) == pytest.approx(400e-12 / 2 ** 6)
+
+
+@pytest.mark.parametrize("open_ends", [False, True])
+@pytest.mark.parametrize("good, bad, message", [
+    (200e-12, 400e-12, r"passing end \+200\.0 ps fails"),
+    (0.0, 100e-12, r"failing end \+100\.0 ps passes"),
+])
+def test_bisect_stops_on_a_bracket_without_the_change(good, bad, message, open_ends):
+    with pytest.raises(Failure, match=message):
+        bisect(lambda value: value < THRESHOLD, good, bad, 6, open_ends=open_ends)
+
+
+# LOAD CUT
+def cut_lines(levels):
+    text = (CASES / "load_cut.spice").read_text()
+    return cut_load(text, "load_cut", "A", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], levels).splitlines()
+
+
+def test_cut_keeps_the_load_pin_devices_and_their_capacitors():
+    lines = cut_lines({"B": 1})
+    assert lines[0] == ".subckt load_cut_load A B VGND VNB VPB VPWR Y" and lines[-1] == ".ends"
+    assert [line.split()[0] for line in lines if line[0] in "XC"] == ["X0", "X1", "C0", "C1"]
+    assert {"rtie_clkp clkp VGND 1", "rtie_clkn clkn VGND 1", "rtie_B B VGND 1e9"} <= set(lines)
+
+
+def test_cut_ties_a_gate_to_its_given_level():
+    assert "rtie_clkn clkn VPWR 1" in cut_lines({"clkn": 1})
+
+
+# MEASUREMENT
+def ramp_waves():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0]) * 1e-9
+    return {"time": time, "out": np.array([0.0, 0.0, VDD, VDD, 0.0, 0.0]), "flat": np.zeros(6),
+            "blip": np.array([0.0, 0.25, 0.0, 1.0, 0.6, 1.0]) * VDD}
+
+
+def test_edge_times_of_both_edges():
+    waves = ramp_waves()
+    assert edge_times(waves, "out", True) == pytest.approx((1.2e-9, 1.5e-9, 1.8e-9))
+    assert edge_times(waves, "out", False, 2.5e-9) == pytest.approx((3.2e-9, 3.5e-9, 3.8e-9))
+
+
+def test_edge_of_a_node_that_never_crosses_stops():
+    with pytest.raises(Failure, match="flat does not rise"):
+        edge_times(ramp_waves(), "flat", True)
+
+
+@pytest.mark.parametrize("moment, level", [(0.5e-9, 0), (1.05e-9, 0), (1.5e-9, None), (1.95e-9, 1), (2.5e-9, 1)])
+def test_settled_levels(moment, level):
+    assert settled(ramp_waves(), "out", moment) == level
+
+
+def test_excursion_from_either_rail():
+    waves = ramp_waves()
+    assert excursion(waves, "blip", 0.0, 2.0e-9, 0) == pytest.approx(0.25)
+    assert excursion(waves, "blip", 3.0e-9, 5.0e-9, 1) == pytest.approx(0.4)
+    # between two samples the ends are interpolated
+    assert excursion(waves, "blip", 0.2e-9, 0.8e-9, 0) == pytest.approx(0.2)
+    with pytest.raises(Failure, match="blip has no data"):
+        excursion(waves, "blip", 4.5e-9, 5.5e-9, 0)
+
+
+# NGSPICE
+def test_bare_chain_edges(tmp_path):
+    slews, _, _ = bare_job("edff_1", CORNER, tmp_path / "run")
+    assert sorted(slews) == ["CLK", "D"]
+    assert all(30e-12 < slew < 300e-12 for slew in slews.values())
+
+
+def test_slew_point_below_the_bare_chain_stops(tmp_path):
+    cell = read_cell("edff_1", netlist_of("edff_1"), description_of("edff_1"))
+    characteriser = Characteriser(cell, CORNER, tmp_path, netlist_of("edff_1"))
+    try:
+        with pytest.raises(Failure, match=r"edff_1 tt_025C_1v28: CLK, slew point 0: 10\.0 ps is faster"):
+            characteriser.calibrate(slew_index(10e-12, 5e-9))
+    finally:
+        characteriser.bench.close()
+
+
+def test_unknown_model_stops_with_cell_and_corner(tmp_path):
+    lines = netlist_of("edff_1").read_text().splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith("X"))
+    fields = lines[first].split()
+    fields[5] = "sky130_fd_pr__nfet_nokit"
+    lines[first] = " ".join(fields)
+    netlist = tmp_path / "edff_1.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    with pytest.raises(Failure, match="edff_1 tt_025C_1v28: ngspice failed.*nokit"):
+        bare_job("edff_1", CORNER, tmp_path / "run", netlist)
+
+
+# LOAD CUT
+@pytest.mark.bench
+def test_cut_load_copies_within_one_percent_of_whole_ones(tmp_path):
+    figures = compare_cut_load("edff_1", CORNER, tmp_path)
+    assert (("CLK", "Q", "rise") in figures and ("CLK", "Q", "fall") in figures)
+    for key, (cut, whole) in figures.items():
+        print(key, f"{cut * 1e12:.1f} ps cut, {whole * 1e12:.1f} ps whole")
+        assert abs(cut - whole) <= CUT_LOAD_TOLERANCE * whole, key

@@ -6,10 +6,10 @@ Every cell is generated in Python with gdstk from a CDL schematic and a placemen
 
 | Cell | Function | Sites | State |
 |---|---|---|---|
-| edff_1 | master-slave flop with a shadow latch that is open while CLK is high, ERR = Q xor shadow | 24 | drawn, passes drc, lvs, pex, lef and original |
-| tdff_1 | master-slave flop with a pulsed latch that is open for a fixed time after the rising CLK edge, ERR = Q xor pulsed latch | 29 | drawn, passes drc, lvs, pex, lef and original |
-| cnff_1 | master-slave flop with a canary flop that takes D through a delay line, ERR = Q xor canary | 29 | drawn, passes drc, lvs, pex, lef and original |
-| errsticky4_1 | sticky OR: ERR takes ERR or E0 to E3 at each rising CLK edge, RESET_B low clears it | 27 | drawn, passes drc, lvs, pex, lef and original |
+| edff_1 | master-slave flop with a shadow latch that is open while CLK is high, ERR = Q xor shadow | 24 | drawn, passes drc, lvs, pex, lef and original; characterised at tt_025C_1v28 and ss_n40C_1v28 (`lib/`) |
+| tdff_1 | master-slave flop with a pulsed latch that is open for a fixed time after the rising CLK edge, ERR = Q xor pulsed latch | 29 | drawn, passes drc, lvs, pex, lef and original; characterised at tt_025C_1v28 and ss_n40C_1v28 (`lib/`) |
+| cnff_1 | master-slave flop with a canary flop that takes D through a delay line, ERR = Q xor canary | 29 | drawn, passes drc, lvs, pex, lef and original; characterised at tt_025C_1v28 and ss_n40C_1v28 (`lib/`) |
+| errsticky4_1 | sticky OR: ERR takes ERR or E0 to E3 at each rising CLK edge, RESET_B low clears it | 27 | drawn, passes drc, lvs, pex, lef and original; characterised at tt_025C_1v28 and ss_n40C_1v28 (`lib/`) |
 | edff_2, edff_4, edff_4h, tdff_2, cnff_2 | larger drives | | planned |
 
 What is not met yet is listed in `signoff/pending`.
@@ -25,6 +25,14 @@ make test   # unit tests, the function benches, the abutment array, and signoff 
 
 `.ci/run` runs the same two commands with an empty HOME and prints each stage's time and `signoff/pending`.
 
+## Characterisation
+
+`make lib` characterises every cell of `signoff/ivmon.toml` at tt_025C_1v28 and ss_n40C_1v28 on the extracted netlists and writes `build/lib/ivmon__CORNER.lib`; `make views` copies them to `lib/` and writes the Verilog models in `verilog/` from the tt_025C_1v28 Liberty. Both are generated files: edit the characteriser or the cell, never the views.
+
+`python -m ivmon.characterise` runs one ngspice session a cell and corner, in `build/char/CORNER/CELL`. The bench drives every input through three of the kit's sky130_fd_sc_hd__inv_2 with a capacitor on the last (one for rising and one for falling edges), and loads every output with four copies of the cell's load pin (D, or E0 for errsticky4_1) plus a capacitor. `cells/CELL.pins.toml` describes the cell to it: its pins, the storage nets that each run starts from and their Liberty state, and for tdff and cnff the D offsets that the main flop misses and the detector takes. The slew index runs from the bare chain's edge into the heaviest input of the library to the kit's largest slew, 5 ns, and the load index from four load copies to the larger of ten times that and the kit's largest load on sky130_fd_sc_hd__dfxtp_1, both from the kit's ss_n40C_1v28 Liberty, since the kit has none at tt_025C_1v28.
+
+The characterisation is not part of `make`: it takes longer than CI's budget on two cores (see `signoff/pending`), so CI checks the committed Liberty with `signoff` and rebuilds the Verilog from it.
+
 ## Tools
 
 | Tool | Used for |
@@ -32,7 +40,8 @@ make test   # unit tests, the function benches, the abutment array, and signoff 
 | Python 3.11 with gdstk, numpy, scipy, networkx, pytest, liberty-parser | the generator and the tests (`pyproject.toml`) |
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality and later logic, Liberty, arcs, the window rows and the routed block |
 | KLayout and Magic with the sky130A decks | our own abutment array (`make abutment`) |
-| ngspice 45 | the function benches of the extracted cells (`make function`) and the review benches |
+| ngspice 45 | the characteriser (`make lib`), the function benches of the extracted cells (`make function`) and the review benches |
+| Icarus Verilog | the tests of the generated Verilog models |
 | OpenSTA, Yosys, OpenROAD | timing benches, the test block |
 | make, patch | the build and the fault patches |
 
@@ -44,9 +53,9 @@ Only a run of `signoff run signoff/ivmon.toml` whose last line is `SIGNOFF PASS`
 
 | Folder | Contents |
 |---|---|
-| `ivmon/` | technology, template, netlist reader, placement and its search, primitives, router, cell assembly, LEF writer, pin access, abutment array |
-| `cells/` | `CELL.cdl` schematics and `CELL.toml` placement plans |
-| `lef/`, `verilog/` | committed views; `lef/` is copied from `build/lef` by `make lef` |
+| `ivmon/` | technology, template, netlist reader, placement and its search, primitives, router, cell assembly, LEF writer, pin access, abutment array, characteriser, Liberty and Verilog writers |
+| `cells/` | `CELL.cdl` schematics, `CELL.toml` placement plans and `CELL.pins.toml` descriptions for the characteriser |
+| `lef/`, `lib/`, `verilog/` | committed views; `lef/` is copied from `build/lef` by `make lef`, `lib/` and `verilog/` by `make views` |
 | `signoff/` | `ivmon.toml`, the locked `ivmon.limits.toml`, and `pending` |
 | `doc/` | the design review table (`design_review.rst`) with the runs behind it |
 | `benches/` | `function/` for the function benches of the extracted cells, `review/` for the runs of the design review |
