@@ -366,7 +366,9 @@ def main(argv=None):
     parser.add_argument("--gds-dir", default=str(ROOT / "build" / "gds"))
     parser.add_argument("--out", default=str(ROOT / "build" / "abutment"))
     args = parser.parse_args(argv)
-    names = sorted(set(args.cells)) or sorted(path.stem for path in (ROOT / "cells").glob("*.toml"))
+    # the characteriser's descriptions (CELL.pins.toml) are no placement plans
+    names = sorted(set(args.cells)) or sorted(path.stem for path in (ROOT / "cells").glob("*.toml")
+                                              if not path.name.endswith(".pins.toml"))
     if not names:
         print("abut: no cells to check", file=sys.stderr)
         return 2

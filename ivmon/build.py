@@ -38,7 +38,7 @@ def main(argv=None):
         (out / "lef" / "ivmon_site.lef").write_text(lef.site_lef())
     if args.site_only:
         return 0
-    names = args.cells or sorted(p.stem for p in (ROOT / "cells").glob("*.toml"))
+    names = args.cells or sorted(p.stem for p in (ROOT / "cells").glob("*.toml") if not p.name.endswith(".pins.toml"))
     failed = False
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = {name: pool.submit(build_one, name, out) for name in names}
