@@ -14,6 +14,7 @@ from pathlib import Path
 import gdstk
 
 from ivmon import template as T
+from ivmon.place import plan_names
 from ivmon.tech import LAYERS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -366,9 +367,7 @@ def main(argv=None):
     parser.add_argument("--gds-dir", default=str(ROOT / "build" / "gds"))
     parser.add_argument("--out", default=str(ROOT / "build" / "abutment"))
     args = parser.parse_args(argv)
-    # the characteriser's descriptions (CELL.pins.toml) are no placement plans
-    names = sorted(set(args.cells)) or sorted(path.stem for path in (ROOT / "cells").glob("*.toml")
-                                              if not path.name.endswith(".pins.toml"))
+    names = sorted(set(args.cells)) or plan_names(ROOT / "cells")
     if not names:
         print("abut: no cells to check", file=sys.stderr)
         return 2

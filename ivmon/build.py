@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ivmon import cell, lef
 from ivmon.netlist import NetlistError
-from ivmon.place import PlanError, read_plan
+from ivmon.place import PlanError, plan_names, read_plan
 from ivmon.router import RouteError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,7 +38,7 @@ def main(argv=None):
         (out / "lef" / "ivmon_site.lef").write_text(lef.site_lef())
     if args.site_only:
         return 0
-    names = args.cells or sorted(p.stem for p in (ROOT / "cells").glob("*.toml") if not p.name.endswith(".pins.toml"))
+    names = args.cells or plan_names(ROOT / "cells")
     failed = False
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = {name: pool.submit(build_one, name, out) for name in names}

@@ -381,17 +381,6 @@ class Bench:
 
 
 # RESULTS
-@dataclass
-class Tables:
-    slews: list
-    loads: list
-    values: dict = field(default_factory=dict)     # (arc, kind) -> 7x7 list
-
-    def put(self, key, i, j, value):
-        table = self.values.setdefault(key, [[None] * len(self.loads) for _ in self.slews])
-        table[i][j] = value
-
-
 def worst(candidates, key=lambda item: item[0]):
     """The slowest of several side states: the candidate with the largest key, first on a tie."""
     if not candidates:
@@ -451,10 +440,6 @@ class Sequence:
         self.events.append(Event(self.time + offset, pin, level, tag))
         if advance:
             self.time += self.slot
-        return self
-
-    def wait(self, slots=1):
-        self.time += slots * self.slot
         return self
 
     def sources(self):
@@ -892,7 +877,7 @@ class Characteriser:
                 raise Failure(self.where(f"{pin} to {output} {direction}: no run shows it at table points {missing[:4]}"))
             result[key] = {"delay": delay.tolist(), "slew": slew.tolist(), "energy": power.tolist()}
         glitch_only = (cell.clock, "ERR", "glitch") in arcs and (cell.clock, "ERR", "rise") not in result
-        if "ERR" in cell.outputs and cell.family in ("edff",) and (cell.clock, "ERR", "fall") in result:
+        if cell.family == "edff" and (cell.clock, "ERR", "fall") in result:
             # edff's ERR rises after a CLK edge only as the glitch; where it does not cross half the
             # supply, the ERR fall of the same edge stands in, with ERR's rising slew from D
             fall = result[(cell.clock, "ERR", "fall")]

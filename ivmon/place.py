@@ -131,6 +131,12 @@ def sites_for(columns, passages=0):
     return -(-(last + T.EDGE_KEEP) // T.SITE_WIDTH)
 
 
+def plan_names(folder):
+    """Cells that have a placement plan in `folder`; the characteriser's CELL.pins.toml beside them
+    is no plan."""
+    return sorted(path.stem for path in Path(folder).glob("*.toml") if not path.name.endswith(".pins.toml"))
+
+
 def read_plan(plan_path, cdl_path=None):
     """Read a plan: gate columns from left to right, each naming the device in n_lower,
     p_lower, p_upper and n_upper (a pfet of two fingers fills both p strips), and the pins."""

@@ -5,12 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
-from ivmon.spice import (MODELS, OUTPUT, SPICEINIT, Failure, Session, check_log, crossing,  # noqa: F401
+from ivmon.spice import (MODELS, OUTPUT, SPICEINIT, VDD, Failure, Session, check_log, crossing,  # noqa: F401
                          load_waves, sample)
 
 REPO = Path(__file__).resolve().parents[2]
 
-VDD = 1.28                  # as ivmon.spice, whose crossings default to half of it
 RAMP = 50e-12               # 0 to 100 %, on every input
 LOAD = 5e-15                # on every output
 SETUP = 200e-12             # outputs are sampled this long before a rising CLK edge
