@@ -71,7 +71,7 @@ abutment: gds
 unit:
 	$(PYTHON) -m pytest -q -m "not bench" tests
 
-# second simulations of the committed Liberty and of the cut-down load copies
+# second simulation of the committed Liberty
 second:
 	$(PYTHON) -m pytest -q -s -m bench tests
 

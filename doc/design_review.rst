@@ -41,8 +41,8 @@ Where the part that covers a row is not built yet, the cover names that part and
      - index_2 runs from the four-copy load to the larger of ten times that load and the kit's
        largest load index for the flop of the same drive at that corner. The characteriser
        stops on a repeated index.
-     - Covered. ``ivmon.characterise`` builds index_2 that way at each corner, from the
-       charge over swing of the cell's own load pin, and stops on a point that does not
+     - Covered. ``ivmon.characterise`` builds index_2 that way at each corner, from four
+       times the charge over swing of the cell's own load pin, and stops on a point that does not
        increase (``tests/test_characterise.py``: ``test_index_stops_on_a_point_that_does_not_increase``,
        ``test_load_index_ends_at_the_larger_of_kit_and_ten_copies``, with the kit's load
        exactly ten copies and just past it).
@@ -55,9 +55,9 @@ Where the part that covers a row is not built yet, the cover names that part and
        of the library, with the other inputs at rest in either clock state (cnff_1 D at
        tt_025C_1v28, tdff_1 D at ss_n40C_1v28), and a target faster than a pin's bare chain
        stops the run with the pin and the point
-       (``test_slew_point_below_the_bare_chain_stops``). The cell's state loads the chain as
-       well, so an edge in a table run can come out slower than its point: the largest
-       deviation is printed for each cell and corner, and the run stops past 50 %.
+       (``test_slew_point_below_the_bare_chain_stops``). The table runs themselves drive the
+       pins with the chain's edge as an ideal source (F5), so their edges are exactly the
+       index points.
    * - R4. Detector checks searched on Q
      - high
      - edff setup_falling and hold_falling and tdff hold_rising are searched on ERR and equal
@@ -108,11 +108,9 @@ Where the part that covers a row is not built yet, the cover names that part and
      - ``alter`` instead of reset, time steps from the edge rate, bracketed searches of about
        six steps and cut-down load copies. The stage budget is set again from the first cell
        timed at both corners on 2 cores.
-     - Open. The characteriser uses ``alter``, time steps from the slot, searches from a
-       bracket with a fixed count of steps, and cut-down load copies that give CLK to Q and
-       CLK to ERR within 0.1 % of four whole copies
-       (``test_cut_load_copies_within_one_percent_of_whole_ones``, ``make second``). It is
-       still far over budget (see Characterisation run), so CI checks the committed Liberty
+     - Open. The characteriser uses ``alter``, time steps from the slot and searches from a
+       bracket with a fixed count of steps. The load copies are no longer simulated (F5). It
+       is still far over budget (see Characterisation run), so CI checks the committed Liberty
        and does not rebuild it (``library:characterise:nldm``).
    * - F1. The tt hold corner cannot load
      - high
@@ -130,8 +128,9 @@ Where the part that covers a row is not built yet, the cover names that part and
        against a target of 0.34 s a transient. CI still characterises every cell.
      - Open. Each transient starts from forced storage nets and every arc that it shows is
        taken from it, and the characteriser prints transients and seconds a transient for each
-       cell and corner. The run below took 1.7 to 2.8 s a transient for the flops and 0.8 s for
-       errsticky4_1, against 0.34 s (``library:characterise:nldm``).
+       cell and corner. The run below took 0.31 to 0.63 s a transient for the flops and 0.26 to
+       0.29 s for errsticky4_1, against 0.34 s, with too many transients for the stage
+       (``library:characterise:nldm``).
    * - F3. Timed detector of tdff and cnff a cycle early
      - medium
      - cnff is modelled with a second register sampling D through a transport delay, and tdff
@@ -154,6 +153,19 @@ Where the part that covers a row is not built yet, the cover names that part and
        each channel carries li1 along the cell as well as met1. cnff_1 (50 devices) routes in
        26 columns, 29 sites, and edff_1 was re-planned from 26 to 24 sites (see F4 runs).
        tdff_1 (48 devices) is 29 sites and errsticky4_1 (40 devices) 27.
+   * - F5. The thesis bench does not give Liberty's tables
+     - high
+     - Liberty's tables and checks are taken with the driver chain's normalised edge as an
+       ideal source at the pin and a plain capacitor of the index value, as Liberty defines
+       them and as ``signoff`` simulates them. The chain sets index_1's first point and the
+       waveform, and four load pins set index_2's first point through their charge over
+       swing. Table runs take at least 250 time steps a slot.
+     - Covered in the characteriser (see Bench runs). ``ivmon.characterise`` stops when the
+       chain's edge differs from the configured ``[models] waveform``
+       (``test_a_driver_edge_past_the_configured_one_stops``), and the ideal source's edge
+       has its slew and its middle at the event
+       (``test_ideal_source_edge_has_its_slew_and_its_middle_at_the_event``). The arcs
+       figures are those of the Characterisation run.
    * - C1. Falling-edge hold checked one cycle early
      - high
      - edff's falling-edge checks carry ``set_multicycle_path -setup 2 -through`` the D pin
@@ -577,12 +589,78 @@ fingers still standing on the floor of their strip gave the same 24, 25 and 24 s
 generator cnff_1 routed for none of seeds 1 to 7, which is what the li1 along the channels
 changed.
 
+Bench runs
+----------
+
+The Liberty of commit 49bbe87 was characterised on the thesis bench: three kit inv_2 stages
+drove each input, and four cut-down copies of the D pin plus a capacitor loaded each output.
+``signoff``'s arcs check failed 33 items of it. We re-ran failing points on the
+characteriser's own bench at that commit with its drive and its load changed one at a time.
+These runs were made with throw-away scripts outside the repository, so only their figures
+are given here.
+
+The load copies are not a capacitor. D of edff_1 goes through a transmission gate into the
+latches, and only 47 % of the copies' charge arrives between 20 and 80 % of the output swing.
+With the copies replaced by a plain capacitor of the index value, and nothing else changed,
+the table entries moved as follows (ps, time steps as below).
+
+================================================  =========  ===========  ==========
+Point                                             Copies     Capacitor    ``signoff``
+================================================  =========  ===========  ==========
+edff_1 tt, CLK to Q rise slew, 2740 ps, 44.3 fF   445        651          640
+edff_1 ss, CLK to Q rise slew, 524 ps, 89.9 fF    2298       2958         2934
+edff_1 ss, D to ERR rise slew, 2028 ps, 41.7 fF   715        1400         1401
+edff_1 ss, CLK to Q rise delay, same point        3745       4025         4050
+cnff_1 tt, CLK to Q rise delay, 247 ps, 181 fF    2610       2773         2785
+================================================  =========  ===========  ==========
+
+The cut-down copy of tdff_1 also held its pulsed latch open (a NAND output tied low), so its
+copies drew 77 to 90 fF against the 55 fF of the index.
+
+The chain's edge follows the state of the pin it drives. Into edff_1's D it stalls near 85 %
+while the shadow latch opens onto it, which moved D to ERR fall by up to 20 % at the fastest
+D slew against an ideal source of the same slew. For the constraints the effect was larger:
+edff_1's hold_falling for a rising D at ss_n40C_1v28 (CLK 1292 ps, D 334 ps) came out at
+70 to 76 ps with the chains and at 258 to 264 ps with ideal sources, the same with copies or a
+capacitor. The second simulation of edff_1 at tt_025C_1v28 needs 317 ps of hold for a falling
+D. With ideal sources, and with D reaching its old level through an edge of its own rather
+than from the forced state (a keeper's stack node floats at the forced operating point), the
+characteriser's trial gives 317.4 ps.
+
+The push-out that decides a setup or hold is taken against CLK to Q with the same slews and
+the least load of the tables (four load pins), and its reference run puts the constrained change
+at least the table's CLK to output time plus two slews from the edge. With no load and one
+reference a clock slew, taken from the first bracket of the search, edff_1's hold of a falling
+D at tt_025C_1v28 (CLK and D at 823 ps) came out at 476 ps against 319 ps in the second
+simulation, which loads Q with the least table load. Near the boundary, Q's delay moves by only
+3 ps for 10 ps of D offset, so a reference a few ps off moves the hold by tens of ps.
+
+The table runs took their longest time step as a 25th of the slot, which left two to four
+stored points on a slow output edge. At a 250th, slews moved by up to 43 % (errsticky4_1 CLK
+to ERR rise) and delays by up to 3.3 %; a 1000th moved slews by less than 0.4 % more.
+
+Three further misses came from what was counted, not from the bench:
+
+- The leakage of a held state took the supply current alone. A storage net held high draws
+  its leakage from its forcing source, and an output high fed its load copies' leakage from
+  the cell's supply. With both corrected, the leakage of every state matched ``signoff``'s
+  figure at both corners (tdff_1 CLK, D and Q high: 51.63 pW against 88.05 pW before).
+- An input's own energy was one mean over every side state. errsticky4_1's E1 costs 47 fJ
+  a rise and fall while CLK is low and ERR low, 22 fJ with CLK high and 0.03 fJ with E0 high.
+  Each input's own energy is now kept per side state under a ``when``.
+- cnff_1's least high CLK pulse was searched from one start state. From the state that
+  ``signoff`` starts it in (the canary high, ERR high) the canary slave must pull its node up
+  through a minimum-size pass gate. The pulse search now takes each D level from every storage
+  state that does not already hold it, and the least high pulse at the fastest CLK slew is
+  1.35 ns at tt_025C_1v28 and 3.28 ns at ss_n40C_1v28 in the Characterisation run, against
+  0.56 and 1.09 ns before. This is a weakness of the canary's sizing.
+
 Characterisation run
 --------------------
 
-``python -m ivmon.characterise --jobs 8`` on an 8-core machine, edff_1 and tdff_1 run again
-four at a time after a fix to the falling-edge checks; ``s a transient`` is ngspice's time in
-the session over its transients, ``job`` the whole single-thread job.
+``python -m ivmon.characterise --jobs 8`` on an 8-core machine, at the commit that brought in
+the ideal-source bench (F5); ``s a transient`` is ngspice's time in the session over its
+transients, ``job`` the whole single-thread job.
 
 .. list-table::
    :header-rows: 1
@@ -594,49 +672,55 @@ the session over its transients, ``job`` the whole single-thread job.
      - Job, s
    * - edff_1
      - tt_025C_1v28
-     - 1117
-     - 2.31
-     - 2600
+     - 1302
+     - 0.34
+     - 456
    * - tdff_1
      - tt_025C_1v28
-     - 538
-     - 2.54
-     - 1380
+     - 672
+     - 0.58
+     - 404
    * - cnff_1
      - tt_025C_1v28
-     - 498
-     - 2.09
-     - 1050
+     - 649
+     - 0.63
+     - 426
    * - errsticky4_1
      - tt_025C_1v28
-     - 1775
-     - 0.80
-     - 1435
+     - 1875
+     - 0.29
+     - 554
    * - edff_1
      - ss_n40C_1v28
-     - 1139
-     - 2.40
-     - 2746
+     - 1307
+     - 0.31
+     - 427
    * - tdff_1
      - ss_n40C_1v28
-     - 517
-     - 2.81
-     - 1465
+     - 648
+     - 0.60
+     - 404
    * - cnff_1
      - ss_n40C_1v28
-     - 509
-     - 2.14
-     - 1101
+     - 633
+     - 0.63
+     - 417
    * - errsticky4_1
      - ss_n40C_1v28
-     - 1866
-     - 0.79
-     - 1491
+     - 1951
+     - 0.26
+     - 532
 
-The eight jobs add up to 13,268 s of one core, about 111 minutes on 2 cores. Nine cells at
-both corners would take about 250 minutes there, against the 20-minute stage. The time goes
-into the table runs of the flops (each point simulates 18 to 20 input events with four load
-copies on both outputs) and into the constraint searches (edff_1 checks every falling-edge
-offset with the shadow storing either level, errsticky4_1 searches four E inputs). Sharing
-one search's bracket with the neighbouring pin and point, fewer events a table run and a
-leaner model file would each cut it; none of these is done yet.
+The eight jobs add up to 3,620 s of one core, about 30 minutes on 2 cores, against 13,268 s
+on the thesis bench. The five larger drives are flops like these, so nine cells at both
+corners would take about 65 minutes there, against the 20-minute stage. Most transients are
+constraint searches (edff_1 checks every falling-edge offset with the shadow storing either
+level, errsticky4_1 searches four E inputs), and the flops' table runs are the longest single
+transients at 250 time steps a slot. Sharing one search's bracket with the neighbouring pin and
+point, fewer events a table run and a leaner model file would each cut it; none of these is
+done yet.
+
+``signoff run signoff/ivmon.toml --only liberty,logic,arcs,rebuilt`` on that Liberty passed
+logic (29 items), liberty (52) and every arcs item of the four cells at both corners (225 of
+238, the other 13 being the pending rows that it asked to remove). ``make second`` gave the
+figures of ``library:characterise:nldm``.

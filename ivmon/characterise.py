@@ -1,5 +1,6 @@
 import argparse
 import functools
+import itertools
 import json
 import os
 import re
@@ -34,13 +35,14 @@ LOW, HIGH = 0.2, 0.8        # slew thresholds, share of VDD
 PUSH_OUT = 0.10             # main flop setup and hold
 QUIET = 0.5                 # share of the swing an output that should stand may move
 SEARCH_STEPS = 6
+WAVEFORM_TOLERANCE = 0.002  # slews, the rounding of the configured waveform
 # A pin loads its chain by the cell's state (a transmission gate opening into a latch node part way
 # through the edge), so an edge that moves an output can come out slower than its index point. The
 # largest deviation of each cell and corner is printed; past this bound the run stops.
 SLEW_TOLERANCE = 0.5
 SOURCE_RAMP = 20e-12
+PULSE_FLOOR = 1.0           # least CLK pulse searched, in slews
 FORCE_TIME = 2e-12          # the state nets are released after this
-CUT_LOAD_TOLERANCE = 0.01   # delay with cut-down load copies against whole ones
 
 
 # DESCRIPTION
@@ -169,63 +171,6 @@ def probe_subckt(text, name, nets):
     return header.sub(lambda match: f".subckt {name}_probe {match.group(1)} {' '.join(nets)}", text, count=1)
 
 
-def cut_load(text, name, pin, ports, levels):
-    """The devices and nets that `pin` drives, as NAME_load with the cell's ports.
-
-    Kept: every device on `pin`, and every device with a channel or gate on a net that those reach
-    through a channel. Gates left without a driver take the level that the inputs in `levels` give
-    them through inverters (a local clock pair, say), or VGND. Capacitors between kept nets stay.
-    """
-    body = re.search(rf"^\.subckt\s+{re.escape(name)}\s+.*?$(.*?)^\.ends", text, re.I | re.M | re.S)
-    if not body:
-        raise Failure(f"{name}: no .subckt to cut a load from")
-    devices, capacitors = [], []
-    for line in body.group(1).splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if fields[0][0] in "Xx" and len(fields) >= 6:
-            devices.append((fields[1], fields[2], fields[3], fields[5], line))
-        elif fields[0][0] in "Cc" and len(fields) >= 4:
-            capacitors.append((fields[1], fields[2], line))
-        else:
-            raise Failure(f"{name}: cannot cut a load from the line '{line.strip()}'")
-    ground = next((port for port in ports if port.startswith("VGND")), None)
-    power = next((port for port in ports if port.startswith("VPWR")), None)
-    if ground is None or power is None:
-        raise Failure(f"{name}: no VGND or VPWR port")
-    rails = {port for port in ports if port.startswith(("VGND", "VNB", "VPB", "VPWR"))}
-    reached = {net for drain, gate, source, model, _ in devices if pin in (drain, gate, source)
-               for net in (drain, source)} - rails - {pin}
-    kept = [device for device in devices if {device[0], device[1], device[2]} & (reached | {pin})]
-
-    # static levels through inverters, from the tied inputs
-    known = {ground: 0, power: 1, **levels}
-    for _ in range(len(devices)):
-        grown = False
-        for net in {device[0] for device in devices} | {device[2] for device in devices}:
-            if net in known:
-                continue
-            pulls = [(device[1], device[3]) for device in devices
-                     if net in (device[0], device[2]) and {device[0], device[2]} & {ground, power}]
-            gates = {gate for gate, _ in pulls}
-            if len(gates) == 1 and gates <= set(known) and len(pulls) >= 2:
-                known[net] = 1 - known[gates.pop()]
-                grown = True
-        if not grown:
-            break
-
-    used = {net for device in kept for net in device[:3]}
-    channels = {net for device in kept for net in (device[0], device[2])}
-    lines = [device[4] for device in kept]
-    lines += [line for a, b, line in capacitors if a in used | set(ports) and b in used | set(ports)]
-    for net in sorted(used - channels - set(ports)):
-        rail = power if known.get(net) == 1 else ground
-        lines.append(f"rtie_{net} {net} {rail} 1")
-    lines += [f"rtie_{port} {port} {ground} 1e9" for port in ports if port not in used | rails]
-    return f".subckt {name}_load {' '.join(ports)}\n" + "\n".join(lines) + "\n.ends\n"
-
-
 # BENCH
 def edge_times(waves, node, rising, after=0.0, before=np.inf):
     """Times of the 20, 50 and 80 % crossings of one edge of `node` after `after`."""
@@ -263,27 +208,25 @@ def charge(waves, pin, start, end):
 
 
 class Bench:
-    """One ngspice session with the cell, a kit inv_2 chain on every input and four load copies
-    plus a capacitor on every output. Runs change the sources, capacitors and forced state with
-    `alter` and never reset."""
+    """One ngspice session with the cell and a capacitor on every output. Every input is driven
+    either by a kit inv_2 chain (`edge` None), which sets the slew index's first point and the
+    driver waveform, or by an ideal source of that waveform at the pin (`edge`, time in slews from
+    its 50 % point), which is how Liberty's tables are defined. Runs change the sources,
+    capacitors and forced state with `alter` and never reset."""
 
-    def __init__(self, cell, corner, run, netlist, cut=True):
-        self.cell, self.corner, self.run = cell, corner, run
+    def __init__(self, cell, corner, run, netlist, edge=None):
+        self.cell, self.corner, self.run, self.edge = cell, corner, run, edge
         self.transients, self.seconds = 0, 0.0
         run.mkdir(parents=True, exist_ok=True)
         (run / ".spiceinit").write_text(SPICEINIT)
         text = netlist.read_text()
         nets = list(cell.state) + list(cell.rest)
         (run / "cell.spice").write_text(probe_subckt(text, cell.name, nets))
-        tied = {pin: int(pin == cell.clear) for pin in cell.inputs if pin != cell.load}
-        load_text = cut_load(text, cell.name, cell.load, cell.ports, tied) if cut else \
-            re.sub(rf"^\.subckt\s+{re.escape(cell.name)}\s", f".subckt {cell.name}_load ", text, count=1, flags=re.I | re.M)
-        (run / "load.spice").write_text(load_text)
         (run / "driver.spice").write_text(kit_subckt(DRIVER))
         self.levels = {pin: 0 for pin in cell.inputs}
         self.capacitors = {}
         self.vectors = ["time"] + [f"v({pin.lower()})" for pin in cell.inputs + cell.outputs] + \
-            ["i(vdut)"] + [f"i(vamm_{pin.lower()})" for pin in cell.inputs]
+            ["i(vdut)"] + [f"i(vamm_{pin.lower()})" for pin in cell.inputs] + [f"i(vforce_{net})" for net in nets]
         (run / "bench.sp").write_text(self.deck())
         self.session = Session(run, "bench.sp")
 
@@ -291,7 +234,7 @@ class Bench:
         cell = self.cell
         process, temperature = CORNERS[self.corner]
         lines = [f"* {cell.name} characterisation bench, {self.corner}", f".lib {MODELS} {process}",
-                 ".include cell.spice", ".include load.spice", ".include driver.spice", f".temp {temperature:g}",
+                 ".include cell.spice", ".include driver.spice", f".temp {temperature:g}",
                  f"vdut vdut 0 {VDD}", f"vaux vaux 0 {VDD}",
                  # a tighter truncation error lets the steps stay long where nothing moves
                  ".option trtol=1",
@@ -305,6 +248,9 @@ class Bench:
                   f"vtie vtie 0 {VDD}"]
         for pin in cell.inputs:
             name = pin.lower()
+            if self.edge:
+                lines += [f"vsrc_{name} drive_{name} 0 {VDD}", f"vamm_{name} drive_{name} {name} 0"]
+                continue
             lines += [f"vsrc_{name} src_{name} 0 {VDD}",
                       f"xa_{name} src_{name} 0 0 vaux vaux na_{name} {DRIVER}",
                       f"xb_{name} na_{name} 0 0 vaux vaux nb_{name} {DRIVER}",
@@ -323,28 +269,20 @@ class Bench:
         # the rest nets (a latch that CLK closes) are held only for the leakage
         for net in cell.rest:
             lines += [f"vforce_{net} force_{net} 0 0", f"sforce_{net} {net} force_{net} rest 0 force"]
-        # Four copies of the load pin on every output. An instance with m = 4 would be cheaper, but
-        # ngspice does not carry m down to the kit's device subcircuits (it gave less than half the
-        # charge of four copies).
         for output in cell.outputs:
-            name = output.lower()
-            for copy in range(COPIES):
-                nodes = [name if port == cell.load else "vaux" if port == cell.clear else "0" if port in cell.inputs
-                         else {"VPB": "vaux", "VPWR": "vaux"}.get(port, "0") if port in rails
-                         else f"open_{name}{copy}_{port.lower()}" for port in cell.ports]
-                lines.append(f"xload_{name}{copy} {' '.join(nodes)} {cell.name}_load")
-            lines.append(f"cload_{name} {name} 0 1e-18")
+            lines.append(f"cload_{output.lower()} {output.lower()} 0 1e-18")
         return "\n".join(lines + [".end"]) + "\n"
 
     def simulate(self, name, events, stop, state, slews, load, max_step, hold=False):
         """One transient. `events` maps each input to its (pin time, level) list, `slews` each input
         to its chain capacitors and delays by the level its edge goes to, `load` is the capacitor on
-        every output."""
+        every output. With `edge`, `slews` gives each input its slew by level in place of the delays."""
         commands = []
         for pin in self.cell.inputs:
             capacitors, delay = slews[pin]
-            for level, edge in ((1, "rise"), (0, "fall")):
-                commands.append(f"alter cslew_{pin.lower()}_{edge} = {max(capacitors[level], 1e-18):.6g}")
+            if not self.edge:
+                for level, edge in ((1, "rise"), (0, "fall")):
+                    commands.append(f"alter cslew_{pin.lower()}_{edge} = {max(capacitors[level], 1e-18):.6g}")
             commands.append(f"alter @vsrc_{pin.lower()}[pwl] = [ {self.source(pin, events.get(pin, []), delay)} ]")
         for output in self.cell.outputs:
             commands.append(f"alter cload_{output.lower()} = {max(load, 1e-18):.6g}")
@@ -366,6 +304,8 @@ class Bench:
 
     def source(self, pin, events, delay):
         """PWL of the chain's source for the pin's (time, level) list; three inverting stages."""
+        if self.edge:
+            return self.ideal_source(pin, events, delay)
         level = self.levels[pin]
         points = [(0.0, 1 - level)]
         for moment, new in events:
@@ -375,6 +315,21 @@ class Bench:
             points += [(start, 1 - level), (start + SOURCE_RAMP, 1 - new)]
             level = new
         return " ".join(f"{moment:.12g} {value * VDD:g}" for moment, value in points)
+
+    def ideal_source(self, pin, events, slews):
+        """PWL at the pin: every edge is the models waveform at the pin's slew, centred on its time.
+        Edges that overlap in a narrow pulse are added, as a linear driver would give them."""
+        times = [time for time, _ in self.edge]
+        shares = [share for _, share in self.edge]
+        level, edges = self.levels[pin], []
+        for moment, new in events:
+            edges.append(([moment + time * slews[new] for time in times], new - level))
+            level = new
+        grid = sorted({0.0} | {time for points, _ in edges for time in points if time > 0})
+        values = np.full(len(grid), float(self.levels[pin]))
+        for points, sign in edges:
+            values += sign * np.interp(grid, points, shares)
+        return " ".join(f"{moment:.12g} {value * VDD:.6g}" for moment, value in zip(grid, values))
 
     def close(self):
         return self.session.close()
@@ -515,9 +470,9 @@ def moves(waves, cell, events, end):
 
 # CHARACTERISER
 class Characteriser:
-    def __init__(self, cell, corner, run, netlist, cut=True):
+    def __init__(self, cell, corner, run, netlist, edge=None):
         self.cell, self.corner = cell, corner
-        self.bench = Bench(cell, corner, run, netlist, cut)
+        self.bench = Bench(cell, corner, run, netlist, edge)
         self.defaults = {pin: int(pin == cell.clear) for pin in cell.inputs}
         self.bench.levels = dict(self.defaults)
         self.zero = {variable: 0 for variable in self.variables()}
@@ -525,10 +480,12 @@ class Characteriser:
         self.drive = {}             # (pin, slew point) -> ({level: capacitor}, {level: delay})
         self.count = 0
         self.references = {}
-        self.division = 25           # least time steps a slot
+        self.division = 250          # least time steps a slot; 25 left output slews up to 43 % off
+        self.trial_division = 30     # least time steps a constraint or pulse run
         self.shift = 0.0             # of the late D offsets, with the CLK slew
         self.leak = 0.0              # mean leakage power, taken off every energy
         self.deviation = 0.0
+        self.settling = []           # CLK to output delay and twice its slew at the least load, by slew point
 
     def variables(self):
         names = set()
@@ -561,14 +518,20 @@ class Characteriser:
         sequence = Sequence(self.cell, self.zero, levels, max(1.5e-9, 3 * slowest))
         for pin in self.cell.inputs:
             sequence.step(pin, 1 - levels[pin]).step(pin, levels[pin])
-        drive = {pin: (capacitors[pin], {0: 0.0, 1: 0.0}) for pin in self.cell.inputs}
+        if self.bench.edge is None:
+            drive = {pin: (capacitors[pin], {0: 0.0, 1: 0.0}) for pin in self.cell.inputs}
+        else:
+            drive = self.ramps({pin: 0 for pin in self.cell.inputs})
         waves, stop = self.simulate(sequence, 1e-18, max(1e-12, slowest / 10), drive=drive)
         result = {}
         times = [event.time for event in sequence.events] + [stop]
         for event, next_time in zip(sequence.events, times[1:]):
             rising = event.level == 1
-            first, middle, last = edge_times(waves, event.pin.lower(), rising, event.time - SOURCE_RAMP, next_time)
-            flow = charge(waves, event.pin, event.time - SOURCE_RAMP, next_time - 1e-12)
+            # an ideal edge is centred on its event, a chain's starts there
+            lead = SOURCE_RAMP if self.bench.edge is None else 2 * self.slews[0]
+            begin = event.time - lead
+            first, middle, last = edge_times(waves, event.pin.lower(), rising, begin, next_time)
+            flow = charge(waves, event.pin, begin, next_time - lead - 1e-12)
             result[(event.pin, event.level)] = (last - first, middle - event.time, abs(flow) / VDD)
         return result
 
@@ -618,6 +581,21 @@ class Characteriser:
     def interpolate(self, pin, level, capacitor, column):
         curve = sorted(self.curves[(pin, level)])
         return float(np.interp(capacitor, [point[0] for point in curve], [point[column] for point in curve]))
+
+    def ramps(self, indices):
+        """Ideal-source drive: every input's slew point for both of its edges."""
+        return {pin: (None, {0: self.slews[index], 1: self.slews[index]}) for pin, index in indices.items()}
+
+    def index_slews(self, slews):
+        """Ideal sources at every slew point of the index."""
+        if self.bench.edge is None:
+            raise Failure(self.where("the slew points need the ideal-source bench"))
+        self.slews = slews
+        for index in range(len(slews)):
+            self.drive.update({(pin, index): drive for pin, drive in self.ramps({pin: index for pin in self.cell.inputs}).items()})
+
+    def close(self):
+        self.bench.close()
 
     def driving(self, index, pins=None):
         """Each input's chain capacitors and delays at slew point `index`."""
@@ -715,9 +693,7 @@ class Characteriser:
         starts = [item[1] for item in ordered]
         bounds = [start - slew for start in starts] + [ordered[-1][2]]
         for index, (event, start, stop, found) in enumerate(ordered):
-            # energy from halfway after the last event to halfway to the next, less the leakage
-            # that the quiet end of the window shows
-            # leakage from the rest states, since a window's quiet end can still hold a slow node's tail
+            # energy up to the next event, less the rest states' leakage
             begin, end = bounds[index], bounds[index + 1]
             spent = energy(waves, begin, end) - self.leak * (end - begin)
             moved = [move for move in found if move.delay is not None]
@@ -734,32 +710,40 @@ class Characteriser:
                     delays.setdefault((cell.clock, move.output, "rise" if move.after else "fall"), []).append(
                         (move.delay + start - edge, move.slew, "late"))
                 continue
-            if not moved:
-                quiet.setdefault((reference, direction), []).append(spent)
+            # A late D comes a fraction of a slot after its CLK edge, while the pulsed latch or the
+            # canary is still switching, so that edge's energy is cut short and is not used.
+            cut = index + 1 < len(ordered) and ordered[index + 1][0].tag == "late"
+            if not moved and not cut:
+                # an input's own energy depends on what its edge moves inside the cell, so it is kept by
+                # the side state it was taken in, which Liberty states as the group's `when`
+                side = {pin: settled(waves, pin.lower(), begin) for pin in cell.inputs if pin != reference}
+                side.update({move.output: move.before for move in found})
+                quiet.setdefault((reference, direction, liberty.when(side)), []).append(spent)
             for move in found:
                 if move.glitch is not None:
                     glitches.setdefault((reference, move.output), []).append(move.glitch)
             for move in moved:
                 key = (reference, move.output, "rise" if move.after else "fall")
                 delays.setdefault(key, []).append((move.delay, move.slew, event.tag))
-            energies.setdefault((reference, direction), []).append(([move.output for move in moved],
-                                                                  [move.after for move in moved], spent))
+            if not cut:
+                energies.setdefault((reference, direction), []).append(([move.output for move in moved],
+                                                                      [move.after for move in moved], spent))
         return delays, glitches, energies, quiet
 
     # TABLES
-    def tables(self, slews, loads, copies_load):
+    def tables(self, slews, loads):
         """7x7 delay, slew and energy tables of every arc, and every input's own energy."""
         cell = self.cell
         arcs, pin_power = {}, {}
         sides = [None]
         if cell.family == "sticky":
-            sides = [self.slowest_side(slews, loads, copies_load)]
+            sides = [self.slowest_side(slews, loads)]
         slot, clock_to_q = None, {}
         for i, slew in enumerate(slews):
             for j, load in enumerate(loads):
                 if slot is None or j == 0:
                     slot = self.first_slot(slew, load)
-                sequence, found, waves = self.table_point(i, load - copies_load, slot, sides[0])
+                sequence, found, waves = self.table_point(i, load, slot, sides[0])
                 delays, glitches, energies, quiet = self.point_figures(found, waves, load, slew)
                 if cell.late:
                     # A slow CLK edge moves the flops' sampling point, and the window with it, by as
@@ -781,7 +765,7 @@ class Characteriser:
                                 self.shift = moved
                                 break
                             self.shift = factor * moved
-                            sequence, found, waves = self.table_point(i, load - copies_load, slot, sides[0])
+                            sequence, found, waves = self.table_point(i, load, slot, sides[0])
                             delays, glitches, energies, quiet = self.point_figures(found, waves, load, slew)
                             if (cell.clock, "ERR", "rise") in delays:
                                 break
@@ -793,7 +777,10 @@ class Characteriser:
                 self.energy_point(arcs, pin_power, energies, quiet, i, j)
                 longest = max(entry[0] + 1.5 * entry[1] for entries in delays.values() for entry in entries)
                 slot = max(1.3 * longest * loads[min(j + 1, len(loads) - 1)] / load + 2.5 * slew, 3 * self.late_span())
-        return self.reduce(arcs, slews, loads), pin_power
+        reduced = self.reduce(arcs, slews, loads)
+        self.settling = [max(table["delay"][i][0] + 2 * table["slew"][i][0] for (pin, _, _), table in reduced.items()
+                             if pin == cell.clock and not np.isnan(table["delay"][i][0])) for i in range(len(slews))]
+        return reduced, pin_power
 
     def indexed(self):
         """Inputs whose slew indexes a delay table."""
@@ -819,21 +806,25 @@ class Characteriser:
                 raise Failure(self.where(f"{event.pin} slew point {index}: {measured * 1e12:.1f} ps against "
                                          f"{target * 1e12:.1f} ps"))
 
-    def slowest_side(self, slews, loads, copies_load):
+    def slowest_side(self, slews, loads):
         """The data input whose capture is slowest, at the middle table point."""
         middle = len(slews) // 2
         candidates = []
         for pin in self.cell.data:
-            sequence, found, waves = self.table_point(middle, loads[middle] - copies_load,
+            sequence, found, waves = self.table_point(middle, loads[middle],
                                                       self.first_slot(slews[middle], loads[middle]), pin)
             delays = self.point_figures(found, waves, loads[middle], slews[middle])[0]
             candidates.append((max(entry[0] for entry in delays[(self.cell.clock, self.cell.outputs[0], "rise")]), pin))
         return worst(candidates)[1]
 
     def energy_point(self, arcs, pin_power, energies, quiet, i, j):
-        own = {key: float(np.mean(values)) for key, values in quiet.items()}
-        for key, value in own.items():
-            pin_power.setdefault(key, {})[(i, j)] = value
+        for key, values in quiet.items():
+            pin_power.setdefault(key, {})[(i, j)] = float(np.mean(values))
+        # what an arc's energy leaves out of the input's own: that of its quiet edges in any side state
+        own = {}
+        for (pin, direction, _), values in quiet.items():
+            own.setdefault((pin, direction), []).extend(values)
+        own = {key: float(np.mean(values)) for key, values in own.items()}
         single = {}
         for (pin, direction), entries in energies.items():
             base = own.get((pin, direction), 0.0)
@@ -907,6 +898,7 @@ class Characteriser:
         before = kind.startswith(("setup", "recovery"))
         falling = kind.endswith("falling")
         watch, expect = cell.outputs[0], None
+        preset = False
         if cell.family == "sticky":
             data = cell.data[0]
             if pin == cell.clear:
@@ -928,10 +920,15 @@ class Characteriser:
             old = 1 - level
             for variable in state:
                 state[variable] = 1 - old if not before else old
-            levels[pin] = old
+            # A hold's D comes to the level that the edge takes through an edge of its own, a fixed
+            # time before it. Nodes of the master that float at the operating point then hold what
+            # a D change leaves there, which slowed Q by 30 ps at the edge of the hold.
+            preset = not before
+            levels[pin] = level if preset else old
             expect = level if before else old
         high = abs(offset) + 2.5 * slew + 2.5 * self.slews[clock_index] + 1.5e-9
-        edge = span + (high if falling else 0)
+        lead = 2.5 * slew + 1.5e-9 + max(0.0, -offset)
+        edge = span + (high if falling else lead if preset else 0)
         sequence = Sequence(cell, state, levels, settle, start=edge)
         if falling:
             sequence.step(clock, 1, "rise", offset=-high, advance=False)
@@ -941,15 +938,16 @@ class Characteriser:
                               advance=False)
             sequence.step(clock, 0, "edge", advance=False)
         else:
+            if preset:
+                sequence.step(pin, 1 - level, "preset", offset=-lead, advance=False)
             sequence.step(clock, 1, "edge", advance=False)
         sequence.step(pin, level, "constrained", offset=-offset if before else offset, advance=False)
         sequence.time = edge + max(abs(offset), 0) + settle
         sequence.slot = settle
-        drive = {**self.driving(clock_index, [clock]), **self.driving(pin_index, [pin])}
-        for other in cell.inputs:
-            drive.setdefault(other, self.drive[(other, 0)])
-        waves, stop = self.simulate(sequence, 1e-18, max(2e-12, sequence.time / 30),
-                                    drive=drive)
+        indices = {**{other: 0 for other in cell.inputs}, clock: clock_index, pin: pin_index}
+        # the push-out is judged with the least load of the tables, four load pins
+        waves, stop = self.simulate(sequence, self.loads[0], max(2e-12, sequence.time / self.trial_division),
+                                    drive=self.ramps(indices))
         clock_time = middle_of(waves, clock.lower(), not falling, edge - 2 * slew - 0.1e-9)
         pin_time = middle_of(waves, pin.lower(), level == 1, edge - abs(offset) - 2 * slew - 0.1e-9)
         measured = clock_time - pin_time if before else pin_time - clock_time
@@ -978,9 +976,10 @@ class Characteriser:
         elif excursion(waves, node, clock_time, stop, expect) > QUIET:
             return False, None
         # ERR of tdff and cnff must not be set, judged where the collector samples it: it may glitch
-        # while Q and the detector change at the edge. tdff's pulsed latch does not open on a 5 ns
-        # CLK edge, so its least pulse width is judged on Q alone.
-        quiet_outputs = {"cnff": ["ERR"], "tdff": [] if kind.startswith("pulse") else ["ERR"]}.get(cell.family, [])
+        # while Q and the detector change at the edge. A pulse judges cnff's ERR in pulse_trial, and
+        # tdff's pulsed latch does not open on a 5 ns CLK edge, so its least pulse width is judged on
+        # Q alone.
+        quiet_outputs = ["ERR"] if cell.family in ("cnff", "tdff") and not kind.startswith("pulse") else []
         if kind.endswith("rising") and watch != "ERR":
             for output in quiet_outputs:
                 level = settled(waves, output.lower(), clock_time - 1e-12)
@@ -991,9 +990,13 @@ class Characteriser:
     def search(self, kind, pin, level, clock_index, pin_index, guess, width, steps):
         """Bisection of one constraint in a bracket around `guess`. The ends are simulated only when
         every step went one way; a bracket that does not hold the change is widened, twice at most."""
-        key = (kind, pin, level, clock_index)
+        key = (kind, pin, level, clock_index, pin_index)
         if key not in self.references:
-            far = guess + 2 * width
+            # A change after the edge that comes before the output has settled moves it, and a slow
+            # pin is still moving well past its middle, so the reference lies at least the table's
+            # CLK to output time and two slews from the edge.
+            far = max(guess + 2 * width,
+                      self.settling[clock_index] + 2 * max(self.slews[clock_index], self.slews[pin_index]))
             works, measured = self.trial(kind, pin, level, far, clock_index, pin_index)
             if not works[0]:
                 raise Failure(self.where(f"{kind} {pin} {'rise' if level else 'fall'}: the cell does not work "
@@ -1047,15 +1050,16 @@ class Characteriser:
         return result
 
     # PULSE WIDTHS
-    def pulse_trial(self, high, width, index, reference=None):
-        """A CLK pulse of `width`, high or low, through which the cell must still take a new D (E0 for
-        the collector) with no more than the push-out."""
+    def pulse_trial(self, high, width, index, reference=None, level=1, state=None):
+        """A CLK pulse of `width`, high or low, through which the cell must still take a D (E0 for
+        the collector) of `level` into every flop that `state` (by default the other level) holds,
+        Q with no more than the push-out."""
         cell = self.cell
         clock, data = cell.clock, cell.data[0]
         slew = self.slews[index]
         settle = (reference or 3e-9) * 2 + 2 * slew
-        state = {variable: 0 for variable in self.variables()}
-        levels = {**self.defaults, data: 1 if high else 0}
+        state = dict(state or {variable: 1 - level for variable in self.variables()})
+        levels = {**self.defaults, data: level if high else 1 - level}
         start = 2.5 * slew + 0.5e-9
         sequence = Sequence(cell, state, levels, settle, start=start)
         if high:
@@ -1064,40 +1068,58 @@ class Characteriser:
             edge = start
         else:
             sequence.step(clock, 1, "open", advance=False)
-            sequence.step(data, 1, "data", offset=width / 2 + 2 * slew + 0.5e-9, advance=False)
+            sequence.step(data, level, "data", offset=width / 2 + 2 * slew + 0.5e-9, advance=False)
             sequence.step(clock, 0, "close", offset=width + 4 * slew + 1e-9, advance=False)
             edge = start + 2 * width + 4 * slew + 1e-9
             sequence.step(clock, 1, "edge", offset=edge - start, advance=False)
         sequence.time = edge + width + settle
-        drive = {**self.driving(index, [clock]), **{pin: self.drive[(pin, 0)] for pin in cell.inputs if pin != clock}}
-        waves, stop = self.simulate(sequence, 1e-18, max(2e-12, sequence.time / 30),
-                                    drive=drive)
+        indices = {pin: index if pin == clock else 0 for pin in cell.inputs}
+        waves, stop = self.simulate(sequence, self.loads[0], max(2e-12, sequence.time / self.trial_division),
+                                    drive=self.ramps(indices))
         clock_time = [middle_of(waves, clock.lower(), True, edge - 2 * slew - 0.1e-9)][0]
-        return self.judge(waves, "pulse_rising", cell.outputs[0], 1, clock_time, clock_time, stop, reference)
+        works = self.judge(waves, "pulse_rising", cell.outputs[0], level, clock_time, clock_time, stop, reference)
+        if works[0] and cell.family == "cnff":
+            # the flop and the canary both hold D now, so ERR ends low and stands if it was low
+            works = self.judge(waves, "pulse_rising", "ERR", 0, clock_time, clock_time, stop, None)[0], works[1]
+        return works
 
     def pulse_widths(self):
-        """Least high and low CLK pulse at three slew points."""
+        """Least high and low CLK pulse at three slew points, through which a flop takes either level."""
         result = {"high": [], "low": []}
+        # A flop's pulse takes each D level from every state of its storage that does not hold it
+        # already, so that the main flop and the detector each flip with the other standing. A
+        # sticky collector only sets its ERR, so it is pulsed with E0 high from a clear state.
+        variables = self.variables()
+        starts = [(1, None)] if self.cell.family == "sticky" else \
+            [(level, dict(zip(variables, values))) for level in (1, 0)
+             for values in itertools.product((0, 1), repeat=len(variables)) if set(values) != {level}]
         for high in (True, False):
             name = "high" if high else "low"
+            # the opening edge of a low pulse stores the other level whatever the start
+            runs = starts if high else [(level, None) for level in dict.fromkeys(level for level, _ in starts)]
             guess, width = 1e-9, 1e-9
             for index in CHECK_POINTS:
                 slew = self.slews[index]
                 wide = 2 * guess + 2 * slew + 2e-9
-                works = self.pulse_trial(high, wide, index)
-                if not works[0]:
-                    raise Failure(self.where(f"CLK {name} pulse of {wide * 1e12:.0f} ps does not work"))
-                reference = works[1]
-                # a pulse narrower than this cannot be formed by the chain at this slew
-                delays = self.drive[(self.cell.clock, index)][1]
-                lower = max(abs(delays[1] - delays[0]) + SOURCE_RAMP + 0.5 * slew, guess - width)
+                references = []
+                for level, state in runs:
+                    works = self.pulse_trial(high, wide, index, level=level, state=state)
+                    if not works[0]:
+                        raise Failure(self.where(f"CLK {name} pulse of {wide * 1e12:.0f} ps does not work"))
+                    references.append(works[1])
+
+                def passes(value):
+                    return all(self.pulse_trial(high, value, index, reference, level, state)[0]
+                               for (level, state), reference in zip(runs, references))
+
+                # a narrower pulse of the models waveform reaches less than two thirds of the supply
+                lower = max(PULSE_FLOOR * slew, guess - width)
                 try:
-                    good, bad = bisect(lambda value: not self.pulse_trial(high, value, index, reference)[0],
-                                       lower, guess + width + slew, SEARCH_STEPS + 2, open_ends=True)
+                    good, bad = bisect(lambda value: not passes(value), lower, wide, SEARCH_STEPS + 2, open_ends=True)
                 except Failure as error:
                     if "failing end" in str(error) or "passing end" in str(error):
                         good, bad = lower, lower
-                        if self.pulse_trial(high, lower, index, reference)[0]:
+                        if passes(lower):
                             result[name].append(lower)
                             continue
                     raise Failure(self.where(f"CLK {name} pulse at slew point {index}: {error}")) from None
@@ -1125,13 +1147,16 @@ class Characteriser:
             # the master of a flop holds its own state while CLK is high, so such a state is reached
             # through a rising edge rather than forced
             # Every storage net is held at its level by the forcing switches for the whole run, so
-            # the operating point at the start is the rest state; the held nets draw no current of
-            # their own when the state is consistent.
+            # the operating point at the start is the rest state.
             if levels[cell.clock] and not cell.rest:
                 raise Failure(self.where("a rest state with CLK high needs the description's rest nets"))
             sequence = Sequence(cell, state, levels, 1e-9, start=0.5e-9)
             waves, stop = self.simulate(sequence, 1e-18, 0.1e-9, hold=True)
+            # A held net at VDD draws its leakage from its forcing source rather than through the
+            # cell's pull-up, so that current is added to the supply's.
             power = float(-waves["i(vdut)"][0]) * VDD
+            for net, expression in {**cell.state, **cell.rest}.items():
+                power -= state_value(expression, state) * VDD * float(waves[f"i(vforce_{net})"][0])
             outputs = {output: settled(waves, output.lower(), stop - 1e-12) for output in cell.outputs}
             if None in outputs.values():
                 raise Failure(self.where(f"outputs between the rails at rest: {outputs}"))
@@ -1150,29 +1175,6 @@ class Characteriser:
                     continue
                 result.setdefault(pin, {}).setdefault("rise" if level else "fall", []).append(flow)
         return result
-
-
-# LOAD CUT
-def compare_cut_load(name, corner, run, slew=0.8e-9, extra=30e-15):
-    """CLK to Q and CLK to ERR delays of one table run with cut-down and with whole load copies,
-    as {(arc): (cut, whole)}, at one slew past the cell's own bare chain."""
-    cell = read_cell(name, netlist_of(name), description_of(name))
-    figures = {}
-    for cut in (True, False):
-        characteriser = Characteriser(cell, corner, run / ("cut" if cut else "whole"), netlist_of(name), cut)
-        try:
-            bare = characteriser.chain({pin: {0: 1e-18, 1: 1e-18} for pin in cell.inputs})
-            slews = check_index([max(value[0] for value in bare.values()) * 1.01, slew], "slews")
-            characteriser.slews = slews
-            characteriser.calibrate(slews)
-            sequence, found, waves = characteriser.table_point(1, extra, characteriser.first_slot(slew, extra))
-            delays = characteriser.point_figures(found, waves, extra, slew)[0]
-        finally:
-            characteriser.bench.close()
-        for key, entries in delays.items():
-            if key[0] == cell.clock:
-                figures.setdefault(key, []).append(worst(entries)[0])
-    return {key: tuple(values) for key, values in figures.items() if len(values) == 2}
 
 
 # DRIVER WAVEFORM
@@ -1229,40 +1231,55 @@ def bare_job(name, corner, run, netlist=None):
 
 
 @located
+def waveform_job(name, corner, run, slews, netlist=None):
+    """The chain's rising edge into the cell's CLK at the middle slew point, normalised."""
+    netlist = netlist or netlist_of(name)
+    cell = read_cell(name, netlist, description_of(name))
+    shutil.rmtree(run, ignore_errors=True)
+    characteriser = Characteriser(cell, corner, run, netlist)
+    try:
+        characteriser.slews = slews
+        characteriser.calibrate(slews)
+        return characteriser.simulate_edge(cell.clock, len(slews) // 2)
+    finally:
+        characteriser.bench.close()
+
+
+@located
 def full_job(name, corner, run, slews, kit_load, netlist=None):
     netlist = netlist or netlist_of(name)
     cell = read_cell(name, netlist, description_of(name))
     shutil.rmtree(run, ignore_errors=True)
     begin = time.monotonic()
-    characteriser = Characteriser(cell, corner, run, netlist)
+    characteriser = Characteriser(cell, corner, run, netlist, models_edge())
     try:
-        characteriser.slews = slews
-        characteriser.calibrate(slews)
-        middle = len(slews) // 2
-        edge = characteriser.simulate_edge(cell.clock, middle)
+        characteriser.index_slews(slews)
         rest = characteriser.chain({pin: {0: 1e-18, 1: 1e-18} for pin in cell.inputs}, characteriser.defaults)
         copy = np.mean([rest[(cell.load, level)][2] for level in (0, 1)])
         loads = load_index(COPIES * copy, kit_load)
         characteriser.loads = loads
         leakage = characteriser.leakage()
         characteriser.leak = float(np.mean([power for _, power in leakage]))
-        arcs, pin_power = characteriser.tables(slews, loads, COPIES * copy)
+        arcs, pin_power = characteriser.tables(slews, loads)
         constraints = characteriser.constraints()
         pulse = characteriser.pulse_widths()
         capacitance = characteriser.capacitances()
     finally:
-        characteriser.bench.close()
+        characteriser.close()
     result = {
         "cell": name, "corner": corner, "slews": slews, "loads": loads,
         "check_slews": [slews[index] for index in CHECK_POINTS],
         "arcs": {">".join(key): value for key, value in arcs.items()},
-        "pin_power": {f"{pin}>{direction}": [float(np.mean([values[(i, j)] for j in range(len(loads))
-                                                             if (i, j) in values])) for i in range(len(slews))]
-                      for (pin, direction), values in pin_power.items()},
+        # a side state that some slew points do not show (a slow CLK edge leaves tdff's pulsed latch
+        # shut, so the rest of the run goes on with ERR high) is left out
+        "pin_power": {f"{pin}>{direction}>{when}": [float(np.mean([values[(i, j)] for j in range(len(loads))
+                                                                     if (i, j) in values])) for i in range(len(slews))]
+                      for (pin, direction, when), values in pin_power.items()
+                      if {i for i, _ in values} == set(range(len(slews)))},
         "constraints": {f"{pin}>{kind}": tables for (pin, kind), tables in constraints.items()},
         "pulse": pulse, "leakage": leakage, "capacitance": capacitance,
         "transients": characteriser.bench.transients, "seconds": characteriser.bench.seconds,
-        "waveform": edge, "wall": time.monotonic() - begin, "slew_deviation": characteriser.deviation,
+        "wall": time.monotonic() - begin, "slew_deviation": characteriser.deviation,
     }
     (run / "result.json").write_text(json.dumps(result, indent=1))
     return result
@@ -1288,6 +1305,35 @@ def write_library(corner, results, target):
         text += "\n" + liberty.cell_text(result, description, area_of(result["cell"]))
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text + "}\n")
+
+
+def configured_waveform(config=REPO / "signoff" / "ivmon.toml"):
+    try:
+        points = tomllib.loads(config.read_text())["models"]["waveform"]
+        if len(points) < 3 or any(len(point) != 2 for point in points):
+            raise ValueError("not a list of (time, share) points")
+        return [[float(time), float(share)] for time, share in points]
+    except (OSError, KeyError, ValueError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise Failure(f"{config}: no driver waveform under [models] ({error})") from None
+
+
+def same_waveform(measured, configured, tolerance=WAVEFORM_TOLERANCE):
+    """The tables are taken with the configured waveform, so a chain that now gives another edge
+    stops the run until the configuration takes the new one."""
+    if [share for _, share in measured] != [share for _, share in configured]:
+        raise Failure("the driver waveform's shares differ from the configured ones")
+    worst_gap = max(abs(a[0] - b[0]) for a, b in zip(measured, configured))
+    if worst_gap > tolerance:
+        raise Failure(f"the driver chain's edge differs from [models] waveform by {worst_gap:.4f} slews; "
+                      "copy build/lib/waveform.toml into signoff/ivmon.toml and characterise again")
+
+
+def models_edge(config=REPO / "signoff" / "ivmon.toml"):
+    """The signoff configuration's driver waveform, time in slews from its 50 % point."""
+    points = configured_waveform(config)
+    times, shares = [point[0] for point in points], [point[1] for point in points]
+    low, middle, high = np.interp([LOW, 0.5, HIGH], shares, times)
+    return [(float((time - middle) / (high - low)), share) for time, share in points]
 
 
 def library_cells():
@@ -1336,8 +1382,11 @@ def main(argv=None):
                 indices[corner] = slew_index(heaviest[0], kit_slew)
                 print(f"{corner}: slew index from {heaviest[0] * 1e12:.1f} ps, the bare chain into "
                       f"{heaviest[2]} {heaviest[1]}, to {kit_slew * 1e9:g} ns", flush=True)
+            driver = pool.submit(waveform_job, cells[0], corners[0], args.run_dir / corners[0] / "waveform",
+                                 indices[corners[0]])
             futures = {job: pool.submit(full_job, *job, args.run_dir / job[1] / job[0], indices[job[1]], kit_load)
                        for job in jobs}
+            edge = driver.result()
             results = {}
             for job, future in futures.items():
                 result = future.result()
@@ -1347,12 +1396,12 @@ def main(argv=None):
                       f"{(result['seconds'] + edges[job][2]) / (result['transients'] + extra):.3f} s a transient, "
                       f"{result['wall']:.0f} s, input edges up to {result['slew_deviation'] * 100:.0f} % off "
                       "their slew points", flush=True)
-        first = results[(cells[0], corners[0])]
         (args.out).mkdir(parents=True, exist_ok=True)
         (args.out / "waveform.toml").write_text(
-            f"# {first['corner']}: the driver chain's rising edge into {cells[0]} CLK at slew "
-            f"point {len(first['slews']) // 2}, written by python -m ivmon.characterise\n"
-            f"waveform = {json.dumps(first['waveform'])}\n")
+            f"# {corners[0]}: the driver chain's rising edge into {cells[0]} CLK at slew "
+            f"point {len(indices[corners[0]]) // 2}, written by python -m ivmon.characterise\n"
+            f"waveform = {json.dumps(edge)}\n")
+        same_waveform(edge, configured_waveform())
         for corner in corners:
             write_library(corner, [results[(cell, corner)] for cell in cells], args.out / f"ivmon__{corner}.lib")
             print(f"wrote {args.out / f'ivmon__{corner}.lib'}")

@@ -174,12 +174,17 @@ def cell_text(result, description, area):
                  f"            rise_capacitance : {rise * 1e12:.6f};\n"
                  f"            fall_capacitance : {fall * 1e12:.6f};\n"
                  '            related_ground_pin : "VGND";\n            related_power_pin : "VPWR";\n')
-        own = {direction: result["pin_power"].get(f"{pin}>{direction}") for direction in ("rise", "fall")}
-        if any(own.values()):
-            text += "            internal_power () {\n"
-            for direction, values in own.items():
-                if values:
-                    text += vector(f"{direction}_power", "energy_in_7", values, 1e12)
+        # one group for each side state that the pin's own edges were taken in
+        sides = {}
+        for key, values in result["pin_power"].items():
+            owner, direction, side = key.split(">", 2)
+            if owner == pin:
+                sides.setdefault(side, {})[direction] = values
+        for side, own in sorted(sides.items()):
+            text += f'            internal_power () {{\n                when : "{side}";\n'
+            for direction in ("rise", "fall"):
+                if own.get(direction):
+                    text += vector(f"{direction}_power", "energy_in_7", own[direction], 1e12)
             text += "            }\n"
         if pin == clock and result.get("pulse"):
             text += (f'            timing () {{\n                related_pin : "{clock}";\n'

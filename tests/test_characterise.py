@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ivmon.characterise import (CUT_LOAD_TOLERANCE, Characteriser, bare_job, compare_cut_load, bisect, check_index, cut_load, description_of, edge_times,
-                                excursion, geometric, kit_ranges, load_index, netlist_of, read_cell, settled,
+from ivmon.characterise import (HIGH, LOW, WAVEFORM_TOLERANCE, Bench, Characteriser, bare_job, bisect, check_index,
+                                configured_waveform, crossing, description_of, edge_times, excursion, geometric,
+                                kit_ranges, load_index, models_edge, netlist_of, read_cell, same_waveform, settled,
                                 slew_index, worst)
 from ivmon.spice import VDD, Failure
 
@@ -121,21 +122,52 @@ def test_bisect_stops_on_a_bracket_without_the_change(good, bad, message, open_e
         bisect(lambda value: value < THRESHOLD, good, bad, 6, open_ends=open_ends)
 
 
-# LOAD CUT
-def cut_lines(levels):
-    text = (CASES / "load_cut.spice").read_text()
-    return cut_load(text, "load_cut", "A", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], levels).splitlines()
+# DRIVER WAVEFORM
+EDGE = [[-0.25, 0.0], [0.0, 0.2], [0.45, 0.5], [1.0, 0.8], [2.0, 1.0]]
 
 
-def test_cut_keeps_the_load_pin_devices_and_their_capacitors():
-    lines = cut_lines({"B": 1})
-    assert lines[0] == ".subckt load_cut_load A B VGND VNB VPB VPWR Y" and lines[-1] == ".ends"
-    assert [line.split()[0] for line in lines if line[0] in "XC"] == ["X0", "X1", "C0", "C1"]
-    assert {"rtie_clkp clkp VGND 1", "rtie_clkn clkn VGND 1", "rtie_B B VGND 1e9"} <= set(lines)
+def write_config(path, text):
+    path.write_text(text)
+    return path
 
 
-def test_cut_ties_a_gate_to_its_given_level():
-    assert "rtie_clkn clkn VPWR 1" in cut_lines({"clkn": 1})
+@pytest.mark.parametrize("text, message", [
+    ("[models]\n", "no driver waveform"),
+    ("[models]\nwaveform = [[0, 0], [1]]\n", "no driver waveform"),
+    ("[models\nwaveform = []\n", "no driver waveform"),
+])
+def test_a_missing_or_garbled_waveform_stops(tmp_path, text, message):
+    with pytest.raises(Failure, match=message):
+        configured_waveform(write_config(tmp_path / "signoff.toml", text))
+    with pytest.raises(Failure, match=message):
+        configured_waveform(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("gap, stops", [(0.9 * WAVEFORM_TOLERANCE, False), (1.1 * WAVEFORM_TOLERANCE, True)])
+def test_a_driver_edge_past_the_configured_one_stops(gap, stops):
+    measured = [[time + (gap if share == 1.0 else 0.0), share] for time, share in EDGE]
+    if stops:
+        with pytest.raises(Failure, match="differs from \\[models\\] waveform"):
+            same_waveform(measured, EDGE)
+    else:
+        same_waveform(measured, EDGE)
+    with pytest.raises(Failure, match="shares differ"):
+        same_waveform(EDGE[:-1] + [[2.0, 0.99]], EDGE)
+
+
+@pytest.mark.parametrize("level", [1, 0])
+def test_ideal_source_edge_has_its_slew_and_its_middle_at_the_event(tmp_path, level):
+    bench = Bench.__new__(Bench)
+    bench.edge = models_edge(write_config(tmp_path / "signoff.toml", f"[models]\nwaveform = {EDGE}\n"))
+    bench.levels = {"D": 1 - level}
+    slew, moment = 300e-12, 2e-9
+    text = bench.ideal_source("D", [(moment, level)], {0: slew, 1: slew}).split()
+    times, values = np.array(text[0::2], dtype=float), np.array(text[1::2], dtype=float)
+    waves = {"time": np.append(times, 4e-9), "d": np.append(values, values[-1])}
+    rising = level == 1
+    first, last = (crossing(waves, "d", rising, 0.0, 4e-9, share * VDD) for share in ((LOW, HIGH) if rising else (HIGH, LOW)))
+    assert last - first == pytest.approx(slew, rel=1e-6)
+    assert crossing(waves, "d", rising, 0.0, 4e-9, 0.5 * VDD) == pytest.approx(moment, abs=1e-15)
 
 
 # MEASUREMENT
@@ -198,13 +230,3 @@ def test_unknown_model_stops_with_cell_and_corner(tmp_path):
     netlist.write_text("\n".join(lines) + "\n")
     with pytest.raises(Failure, match="edff_1 tt_025C_1v28: ngspice failed.*nokit"):
         bare_job("edff_1", CORNER, tmp_path / "run", netlist)
-
-
-# LOAD CUT
-@pytest.mark.bench
-def test_cut_load_copies_within_one_percent_of_whole_ones(tmp_path):
-    figures = compare_cut_load("edff_1", CORNER, tmp_path)
-    assert (("CLK", "Q", "rise") in figures and ("CLK", "Q", "fall") in figures)
-    for key, (cut, whole) in figures.items():
-        print(key, f"{cut * 1e12:.1f} ps cut, {whole * 1e12:.1f} ps whole")
-        assert abs(cut - whole) <= CUT_LOAD_TOLERANCE * whole, key

@@ -41,14 +41,14 @@ module cnff_1 (
     assign Q = q_value;
     assign ERR = err_value;
 
-    // delays at input slew 0.822917 ns and load 0.180623 pF, checks at slews 0.822917 ns (CLK) and 0.822917 ns (D), from ivmon__tt_025C_1v28.lib
+    // delays at input slew 0.82293 ns and load 0.180556 pF, checks at slews 0.82293 ns (CLK) and 0.82293 ns (D), from ivmon__tt_025C_1v28.lib
     specify
-        (posedge CLK => (Q : D)) = (2.9682, 2.9474);
-        (posedge CLK => (ERR : D)) = (3.2332, 5.0173);
+        (posedge CLK => (Q : D)) = (3.1094, 3.0317);
+        (posedge CLK => (ERR : D)) = (3.3913, 5.1172);
 
-        $width(posedge CLK, 0.4469);
-        $width(negedge CLK, 0.4469);
-        $setuphold(posedge CLK, D, 0.7892, 0.6146);
+        $width(posedge CLK, 1.4479);
+        $width(negedge CLK, 1.3470);
+        $setuphold(posedge CLK, D, 0.8373, 0.6587);
     endspecify
 
 endmodule

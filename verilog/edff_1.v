@@ -35,16 +35,16 @@ module edff_1 (
     assign Q = q_value;
     assign ERR = err_value;
 
-    // delays at input slew 0.822917 ns and load 0.140222 pF, checks at slews 0.822917 ns (CLK) and 0.822917 ns (D), from ivmon__tt_025C_1v28.lib
+    // delays at input slew 0.82293 ns and load 0.140174 pF, checks at slews 0.82293 ns (CLK) and 0.82293 ns (D), from ivmon__tt_025C_1v28.lib
     specify
-        (posedge CLK => (Q : D)) = (2.6268, 2.4868);
-        (posedge CLK => (ERR : D)) = (2.9253, 2.9253);
-        (D => ERR) = (2.3482, 2.4918);
+        (posedge CLK => (Q : D)) = (2.6531, 2.5821);
+        (posedge CLK => (ERR : D)) = (2.8768, 2.8768);
+        (D => ERR) = (2.4111, 2.4034);
 
-        $width(posedge CLK, 0.4471);
-        $width(negedge CLK, 0.4471);
-        $setuphold(posedge CLK, D, 0.2948, 0.5373);
-        $setuphold(negedge CLK, D, 0.4443, 0.2280);
+        $width(posedge CLK, 1.1801);
+        $width(negedge CLK, 1.2536);
+        $setuphold(posedge CLK, D, 0.3012, 0.5706);
+        $setuphold(negedge CLK, D, 0.3192, 0.2874);
     endspecify
 
 endmodule

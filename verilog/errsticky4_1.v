@@ -31,18 +31,18 @@ module errsticky4_1 (
     assign err_value = sticky_state;
     assign ERR = err_value;
 
-    // delays at input slew 0.822917 ns and load 0.024197 pF, checks at slews 0.822917 ns (CLK) and 0.822917 ns (E0, E1, E2, E3, RESET_B), from ivmon__tt_025C_1v28.lib
+    // delays at input slew 0.82293 ns and load 0.024158 pF, checks at slews 0.82293 ns (CLK) and 0.82293 ns (E0, E1, E2, E3, RESET_B), from ivmon__tt_025C_1v28.lib
     specify
-        (posedge CLK => (ERR : {E0, E1, E2, E3})) = (1.7263, 1.7263);
-        (RESET_B => ERR) = (1.1557, 1.1557);
+        (posedge CLK => (ERR : {E0, E1, E2, E3})) = (1.6951, 1.6951);
+        (RESET_B => ERR) = (1.1981, 1.1981);
 
-        $width(posedge CLK, 0.4484);
-        $width(negedge CLK, 0.4484);
-        $setuphold(posedge CLK, E0, 1.9579, -0.4093);
-        $setuphold(posedge CLK, E1, 1.9615, -0.4066);
-        $setuphold(posedge CLK, E2, 1.8988, -0.4091);
-        $setuphold(posedge CLK, E3, 1.8878, -0.3925);
-        $recrem(posedge RESET_B, posedge CLK, -0.2868, 0.4295);
+        $width(posedge CLK, 1.1086);
+        $width(negedge CLK, 1.2159);
+        $setuphold(posedge CLK, E0, 1.9470, -0.3118);
+        $setuphold(posedge CLK, E1, 1.9665, -0.3118);
+        $setuphold(posedge CLK, E2, 1.8980, -0.3118);
+        $setuphold(posedge CLK, E3, 1.8884, -0.2971);
+        $recrem(posedge RESET_B, posedge CLK, -0.2321, 0.3983);
     endspecify
 
 endmodule

@@ -41,14 +41,14 @@ module tdff_1 (
     assign Q = q_value;
     assign ERR = err_value;
 
-    // delays at input slew 0.822917 ns and load 0.173885 pF, checks at slews 0.822917 ns (CLK) and 0.822917 ns (D), from ivmon__tt_025C_1v28.lib
+    // delays at input slew 0.82293 ns and load 0.173812 pF, checks at slews 0.82293 ns (CLK) and 0.82293 ns (D), from ivmon__tt_025C_1v28.lib
     specify
-        (posedge CLK => (Q : D)) = (2.8818, 3.0554);
-        (posedge CLK => (ERR : D)) = (3.3453, 5.2745);
+        (posedge CLK => (Q : D)) = (2.9297, 2.8966);
+        (posedge CLK => (ERR : D)) = (3.4083, 4.7349);
 
-        $width(posedge CLK, 0.4472);
-        $width(negedge CLK, 0.4472);
-        $setuphold(posedge CLK, D, 0.3098, 2.3696);
+        $width(posedge CLK, 1.2170);
+        $width(negedge CLK, 1.2945);
+        $setuphold(posedge CLK, D, 0.3060, 2.0375);
     endspecify
 
 endmodule

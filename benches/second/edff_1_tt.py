@@ -168,7 +168,8 @@ def read_liberty(path=LIBERTY, cell=CELL):
 
     # CLK's own rise energy at that slew
     where = f"{cell} CLK internal_power rise_power"
-    own = only([group for group in pin("CLK").get_groups("internal_power") if group.get("related_pin") is None], where)
+    own = only([group for group in pin("CLK").get_groups("internal_power")
+                if group.get("related_pin") is None and group.get_groups("rise_power")], where)
     (own_index,), own_values = table(only(own.get_groups("rise_power"), where), templates, where)
     if not min(own_index) <= energy_slew <= max(own_index):
         raise SecondFailure(f"{where}: slew {energy_slew} ns is outside its index")
