@@ -79,7 +79,9 @@ Where the part that covers a row is not built yet, the cover names that part and
        ERR high). ERR then falls at the first edge, the logic check sees both levels, and the
        arcs check exercises CLK to ERR falling. The CLK to ERR rise of tdff_1 and cnff_1 is
        characterised from a late D transition (``cells/CELL.pins.toml``), and ``signoff``
-       reports it as not simulated, since no allowed input sequence shows it.
+       reports it as not simulated, since no allowed input sequence shows it. Our own
+       re-simulation of these arcs at one table point is not written yet
+       (``library:characterise:nldm``).
    * - R6. window_halved cannot fail its row
      - high
      - The fault moves tdff_1's closing edge halfway to its opening edge in the lib/ files of
@@ -643,8 +645,14 @@ Three further misses came from what was counted, not from the bench:
 
 - The leakage of a held state took the supply current alone. A storage net held high draws
   its leakage from its forcing source, and an output high fed its load copies' leakage from
-  the cell's supply. With both corrected, the leakage of every state matched ``signoff``'s
-  figure at both corners (tdff_1 CLK, D and Q high: 51.63 pW against 88.05 pW before).
+  the cell's supply. With the held nets' current counted and no load copies, every state
+  that the Characterisation run's ``signoff`` run simulates agrees within 8 % (tdff_1 with D
+  and Q high and CLK low: 49.24 pW in Liberty against 52.52 pW, where it was 88 pW before).
+  The leakage is taken at ngspice's default gmin, as ``signoff``'s check takes it, and gmin
+  carries almost all of it. In the report of the Characterisation run's ``signoff`` run, the
+  states at tt_025C_1v28 draw 38 to 60 pW at the default gmin and 0.42 to 0.63 pW at 1e-15.
+  The kit's sky130_fd_sc_hd__dfxtp_1 gives 0.15 pW at ss_n40C_1v28 in its Liberty, so our
+  leakage figures must not be compared with the kit's.
 - An input's own energy was one mean over every side state. errsticky4_1's E1 costs 47 fJ
   a rise and fall while CLK is low and ERR low, 22 fJ with CLK high and 0.03 fJ with E0 high.
   Each input's own energy is now kept per side state under a ``when``.
