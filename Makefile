@@ -71,7 +71,7 @@ abutment: gds
 unit:
 	$(PYTHON) -m pytest -q -m "not bench" tests
 
-# second simulation of the committed Liberty
+# second simulations of the committed Liberty
 second:
 	$(PYTHON) -m pytest -q -s -m bench tests
 

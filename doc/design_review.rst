@@ -79,9 +79,13 @@ Where the part that covers a row is not built yet, the cover names that part and
        ERR high). ERR then falls at the first edge, the logic check sees both levels, and the
        arcs check exercises CLK to ERR falling. The CLK to ERR rise of tdff_1 and cnff_1 is
        characterised from a late D transition (``cells/CELL.pins.toml``), and ``signoff``
-       reports it as not simulated, since no allowed input sequence shows it. Our own
-       re-simulation of these arcs at one table point is not written yet
-       (``library:characterise:nldm``).
+       reports it as not simulated, since no allowed input sequence shows it. Our own second
+       simulation (``benches/second/err_rise.py``, ``make second``) runs a late D of each
+       direction and an early one into the extracted cell at the first table point, with ideal
+       sources and plain capacitors, and gives tdff_1 1.9114 ns against 1.9111 ns in Liberty
+       and cnff_1 1.8477 ns against 1.8480 ns at tt_025C_1v28, within the 10 % it allows
+       (``test_clk_to_err_rise_against_second_simulation``). edff_1's CLK to ERR rise has no
+       such run yet (``library:characterise:nldm``).
    * - R6. window_halved cannot fail its row
      - high
      - The fault moves tdff_1's closing edge halfway to its opening edge in the lib/ files of
@@ -624,18 +628,19 @@ while the shadow latch opens onto it, which moved D to ERR fall by up to 20 % at
 D slew against an ideal source of the same slew. For the constraints the effect was larger:
 edff_1's hold_falling for a rising D at ss_n40C_1v28 (CLK 1292 ps, D 334 ps) came out at
 70 to 76 ps with the chains and at 258 to 264 ps with ideal sources, the same with copies or a
-capacitor. The second simulation of edff_1 at tt_025C_1v28 needs 317 ps of hold for a falling
-D. With ideal sources, and with D reaching its old level through an edge of its own rather
-than from the forced state (a keeper's stack node floats at the forced operating point), the
-characteriser's trial gives 317.4 ps.
+capacitor. From the forced operating point alone, Q came 30 to 40 ps earlier than after a D
+edge of its own, which is how a real cycle reaches the state, so a hold's D now reaches its
+old level through such an edge.
 
 The push-out that decides a setup or hold is taken against CLK to Q with the same slews and
 the least load of the tables (four load pins), and its reference run puts the constrained change
 at least the table's CLK to output time plus two slews from the edge. With no load and one
 reference a clock slew, taken from the first bracket of the search, edff_1's hold of a falling
-D at tt_025C_1v28 (CLK and D at 823 ps) came out at 476 ps against 319 ps in the second
-simulation, which loads Q with the least table load. Near the boundary, Q's delay moves by only
-3 ps for 10 ps of D offset, so a reference a few ps off moves the hold by tens of ps.
+D at tt_025C_1v28 (CLK and D at 823 ps) came out at 476 ps. In the Characterisation run it is
+269 ps, against 317 ps in the second simulation, which loads Q with the least table load too.
+That difference stays a listed miss (``library:characterise:nldm``). Near the boundary, Q's
+delay moves by only 3 ps for 10 ps of D offset, so a reference a few ps off moves the hold by
+tens of ps.
 
 The table runs took their longest time step as a 25th of the slot, which left two to four
 stored points on a slow output edge. At a 250th, slews moved by up to 43 % (errsticky4_1 CLK
@@ -666,8 +671,8 @@ Three further misses came from what was counted, not from the bench:
 Characterisation run
 --------------------
 
-``python -m ivmon.characterise --jobs 8`` on an 8-core machine, at the commit that brought in
-the ideal-source bench (F5); ``s a transient`` is ngspice's time in the session over its
+``python -m ivmon.characterise --jobs 8`` on an 8-core machine, with the ideal-source bench
+(F5) as committed in 0f46baf; ``s a transient`` is ngspice's time in the session over its
 transients, ``job`` the whole single-thread job.
 
 .. list-table::

@@ -921,8 +921,8 @@ class Characteriser:
             for variable in state:
                 state[variable] = 1 - old if not before else old
             # A hold's D comes to the level that the edge takes through an edge of its own, a fixed
-            # time before it. Nodes of the master that float at the operating point then hold what
-            # a D change leaves there, which slowed Q by 30 ps at the edge of the hold.
+            # time before it, as in a real cycle. From the forced operating point alone Q came 30 to
+            # 40 ps earlier at the edge of the hold.
             preset = not before
             levels[pin] = level if preset else old
             expect = level if before else old

@@ -58,7 +58,7 @@ Only a run of `signoff run signoff/ivmon.toml` whose last line is `SIGNOFF PASS`
 | `lef/`, `lib/`, `verilog/` | committed views; `lef/` is copied from `build/lef` by `make lef`, `lib/` and `verilog/` by `make views` |
 | `signoff/` | `ivmon.toml`, the locked `ivmon.limits.toml`, and `pending` |
 | `doc/` | the design review table (`design_review.rst`) with the runs behind it |
-| `benches/` | `function/` for the function benches of the extracted cells, `review/` for the runs of the design review |
+| `benches/` | `function/` for the function benches of the extracted cells, `second/` for the second simulations of the Liberty, `review/` for the runs of the design review |
 | `tests/` | pytest tests, `cases/` for inputs we write, `faults/` for the planted test bugs |
 
 ## A new cell
