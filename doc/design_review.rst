@@ -79,13 +79,17 @@ Where the part that covers a row is not built yet, the cover names that part and
        ERR high). ERR then falls at the first edge, the logic check sees both levels, and the
        arcs check exercises CLK to ERR falling. The CLK to ERR rise of tdff_1 and cnff_1 is
        characterised from a late D transition (``cells/CELL.pins.toml``), and ``signoff``
-       reports it as not simulated, since no allowed input sequence shows it. Our own second
-       simulation (``benches/second/err_rise.py``, ``make second``) runs a late D of each
-       direction and an early one into the extracted cell at the first table point, with ideal
-       sources and plain capacitors, and gives tdff_1 1.9114 ns against 1.9111 ns in Liberty
-       and cnff_1 1.8477 ns against 1.8480 ns at tt_025C_1v28, within the 10 % it allows
-       (``test_clk_to_err_rise_against_second_simulation``). edff_1's CLK to ERR rise has no
-       such run yet (``library:characterise:nldm``).
+       reports it as not simulated, since no allowed input sequence shows it, and the same
+       holds for edff_1's CLK to ERR rise, which Liberty gives as the earliest ERR movement
+       after the edge. Our own second simulation (``benches/second/err_rise.py``,
+       ``make second``) runs the extracted cells at the first table point with ideal sources
+       and plain capacitors: a late D of each direction and an early one for tdff_1 and
+       cnff_1, and for edff_1 a D change in the high phase (ERR falls at the next edge) and
+       one in the low phase (ERR may glitch). At tt_025C_1v28 it gives tdff_1 1.9114 ns
+       against 1.9111 ns in Liberty, cnff_1 1.8477 against 1.8480 ns and edff_1 1.5621
+       against 1.6233 ns, within the 10 % it allows
+       (``test_clk_to_err_rise_against_second_simulation``). For edff_1 Liberty takes the
+       slower of the two ERR falls (1.6230 ns), the second simulation the earlier.
    * - R6. window_halved cannot fail its row
      - high
      - The fault moves tdff_1's closing edge halfway to its opening edge in the lib/ files of

@@ -8,8 +8,8 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches" / "second"))
 
 from edff_1_tt import LIBERTY, SecondFailure  # noqa: E402
-from err_rise import (CELLS, TOLERANCE, agrees, edge_times, expected, late_offsets, read_point,  # noqa: E402
-                      second_err_rise)
+from err_rise import (CELLS, TOLERANCE, agrees, edge_times, expected, expected_edff, high_phase_times,  # noqa: E402
+                      late_offsets, read_point, second_err_rise)
 
 
 # RULE
@@ -22,6 +22,22 @@ def test_expected_takes_the_slowest_late_answer(late):
                                               ([1.95e-9, 1.7e-9], 1.7e-9), ([1.7e-9, 1.95e-9], 1.7e-9)])
 def test_an_earlier_glitch_stands_for_the_late_answer(glitches, value):
     assert expected([1.8e-9, 1.9e-9], glitches) == value
+
+
+@pytest.mark.parametrize("falls, glitches, value", [([1.6e-9, 1.5e-9], [], 1.5e-9), ([1.5e-9, 1.6e-9], [], 1.5e-9),
+                                                    ([1.6e-9, 1.5e-9], [1.2e-9], 1.2e-9)])
+def test_edff_takes_the_earliest_err_movement(falls, glitches, value):
+    assert expected_edff(falls, glitches) == value
+    with pytest.raises(SecondFailure, match="no run shows ERR falling"):
+        expected_edff([], glitches)
+
+
+@pytest.mark.parametrize("share, high", [(0.25, True), (0.75, False)])
+def test_edff_d_change_lands_in_the_phase_asked(share, high):
+    clock, edge, change = high_phase_times(0.2e-9, 0.135e-9, share)
+    last_rise = max(moment for moment, level in clock[:-1] if level == 1)
+    last_fall = max(moment for moment, level in clock[:-1] if level == 0)
+    assert clock[-1] == (edge, 1) and (last_rise < change < last_fall) == high and change < edge
 
 
 def test_no_late_answer_fails():

@@ -10,7 +10,7 @@ from liberty.parser import parse_liberty
 from edff_1_tt import (LIBERTY, MODELS, PROCESS, REPO, SPICEINIT, TEMPERATURE, VDD, SecondFailure, crossing,
                        driver_edge, only, pwl, ramp, simulate, table, text_of)
 
-CELLS = ("tdff_1", "cnff_1")
+CELLS = ("edff_1", "tdff_1", "cnff_1")
 CORNER = "tt_025C_1v28"
 RUN = REPO / "build" / "second" / "err_rise"
 TOLERANCE = 0.10
@@ -64,6 +64,14 @@ def expected(late, glitches):
     return min([max(late)] + list(glitches))
 
 
+def expected_edff(falls, glitches):
+    """edff's ERR rises after a CLK edge only as a glitch, so its Liberty gives the earliest ERR
+    movement: the glitch, or else the fall of an ERR that a D change in the high phase had set."""
+    if not falls:
+        raise SecondFailure("no run shows ERR falling at the edge")
+    return min(list(falls) + list(glitches))
+
+
 # RUNS
 def edge_times(start, offset, slew):
     """Two settling CLK edges from `start`, then the edge under test, and D's change `offset` from it."""
@@ -73,10 +81,10 @@ def edge_times(start, offset, slew):
     return clock + [(edge, 1)], edge, edge + offset
 
 
-def run_case(run, cell, netlist, point, level, offset, title):
+def run_case(run, cell, netlist, point, level, offset, title, times=None):
     """D starts at the other level, the settling edges store it, and D moves to `level` at `offset` from
-    the edge under test. Returns the edge time and the waves."""
-    clock, edge, change = edge_times(0.2e-9, offset, point.slew)
+    the edge under test (or at the times that `times` gives). Returns the edge time and the waves."""
+    clock, edge, change = times or edge_times(0.2e-9, offset, point.slew)
     stop = edge + ramp(point.slew) + SETTLE + 2e-9
     ports = {"CLK": "clk", "D": "d", "VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd", "Q": "q", "ERR": "err"}
     header = next((line for line in Path(netlist).read_text().splitlines()
@@ -99,6 +107,20 @@ def run_case(run, cell, netlist, point, level, offset, title):
     return edge, waves
 
 
+def high_phase_times(start, slew, share):
+    """Settling edges, a D change `share` of a period after the last rising one, and the edge under
+    test a period after it; a share under a half lands in the high phase."""
+    first = start + ramp(slew)
+    clock = [(first, 1), (first + SETTLE / 2, 0), (first + SETTLE, 1), (first + 1.5 * SETTLE, 0)]
+    return clock + [(first + 2 * SETTLE, 1)], first + 2 * SETTLE, first + (1 + share) * SETTLE
+
+
+def err_fall(waves, edge):
+    time, err = waves["time"], waves["v(err)"]
+    moment = crossing(time, err, False, edge)
+    return None if moment is None or err[-1] > 0.1 * VDD else moment - edge
+
+
 def err_rise(waves, edge):
     """ERR's first rise through half the supply after the edge, and whether it stays up."""
     time, err = waves["time"], waves["v(err)"]
@@ -114,11 +136,29 @@ def second_err_rise(cell, liberty=LIBERTY, netlist=None, run=RUN):
     if not netlist.is_file():
         raise SecondFailure(f"no extracted netlist {netlist}; it is written by make")
     point = read_point(liberty, cell)
-    offsets = late_offsets(REPO / "cells" / f"{cell}.pins.toml")
     run = Path(run) / cell
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(SPICEINIT)
     late, glitches, runs = [], [], {}
+    if cell.startswith("edff"):
+        falls = []
+        for level in (1, 0):
+            edge, waves = run_case(run, cell, netlist, point, level, None, f"high_{level}",
+                                   high_phase_times(0.2e-9, point.slew, 0.25))
+            runs[f"D to {level} in the high phase"] = delay = err_fall(waves, edge)
+            if delay is None:
+                raise SecondFailure(f"{cell}: ERR does not fall at the edge after a D to {level} in the high phase")
+            falls.append(delay)
+            edge, waves = run_case(run, cell, netlist, point, level, None, f"low_{level}",
+                                   high_phase_times(0.2e-9, point.slew, 0.75))
+            delay, stays = err_rise(waves, edge)
+            runs[f"D to {level} in the low phase"] = delay
+            if delay is not None:
+                if stays:
+                    raise SecondFailure(f"{cell}: ERR rises and stays after a D to {level} in the low phase")
+                glitches.append(delay)
+        return point, expected_edff(falls, glitches), runs
+    offsets = late_offsets(REPO / "cells" / f"{cell}.pins.toml")
     for level in (1, 0):
         edge, waves = run_case(run, cell, netlist, point, level, offsets[level], f"late_{level}")
         delay, stays = err_rise(waves, edge)
