@@ -36,12 +36,12 @@ PUSH_OUT = 0.10             # main flop setup and hold
 QUIET = 0.5                 # share of the swing an output that should stand may move
 SEARCH_STEPS = 6
 WAVEFORM_TOLERANCE = 0.002  # slews, the rounding of the configured waveform
-# A pin loads its chain by the cell's state (a transmission gate opening into a latch node part way
-# through the edge), so an edge that moves an output can come out slower than its index point. The
-# largest deviation of each cell and corner is printed; past this bound the run stops.
+# An ideal source gives each table run's edges their index point exactly; the largest deviation of
+# each cell and corner is still printed, and past this bound the run stops.
 SLEW_TOLERANCE = 0.5
 SOURCE_RAMP = 20e-12
 PULSE_FLOOR = 1.0           # least CLK pulse searched, in slews
+TRIAL_DIVISION = 30         # least time steps a constraint or pulse run
 FORCE_TIME = 2e-12          # the state nets are released after this
 
 
@@ -224,7 +224,6 @@ class Bench:
         (run / "cell.spice").write_text(probe_subckt(text, cell.name, nets))
         (run / "driver.spice").write_text(kit_subckt(DRIVER))
         self.levels = {pin: 0 for pin in cell.inputs}
-        self.capacitors = {}
         self.vectors = ["time"] + [f"v({pin.lower()})" for pin in cell.inputs + cell.outputs] + \
             ["i(vdut)"] + [f"i(vamm_{pin.lower()})" for pin in cell.inputs] + [f"i(vforce_{net})" for net in nets]
         (run / "bench.sp").write_text(self.deck())
@@ -481,7 +480,6 @@ class Characteriser:
         self.count = 0
         self.references = {}
         self.division = 250          # least time steps a slot; 25 left output slews up to 43 % off
-        self.trial_division = 30     # least time steps a constraint or pulse run
         self.shift = 0.0             # of the late D offsets, with the CLK slew
         self.leak = 0.0              # mean leakage power, taken off every energy
         self.deviation = 0.0
@@ -946,7 +944,7 @@ class Characteriser:
         sequence.slot = settle
         indices = {**{other: 0 for other in cell.inputs}, clock: clock_index, pin: pin_index}
         # the push-out is judged with the least load of the tables, four load pins
-        waves, stop = self.simulate(sequence, self.loads[0], max(2e-12, sequence.time / self.trial_division),
+        waves, stop = self.simulate(sequence, self.loads[0], max(2e-12, sequence.time / TRIAL_DIVISION),
                                     drive=self.ramps(indices))
         clock_time = middle_of(waves, clock.lower(), not falling, edge - 2 * slew - 0.1e-9)
         pin_time = middle_of(waves, pin.lower(), level == 1, edge - abs(offset) - 2 * slew - 0.1e-9)
@@ -1074,7 +1072,7 @@ class Characteriser:
             sequence.step(clock, 1, "edge", offset=edge - start, advance=False)
         sequence.time = edge + width + settle
         indices = {pin: index if pin == clock else 0 for pin in cell.inputs}
-        waves, stop = self.simulate(sequence, self.loads[0], max(2e-12, sequence.time / self.trial_division),
+        waves, stop = self.simulate(sequence, self.loads[0], max(2e-12, sequence.time / TRIAL_DIVISION),
                                     drive=self.ramps(indices))
         clock_time = [middle_of(waves, clock.lower(), True, edge - 2 * slew - 0.1e-9)][0]
         works = self.judge(waves, "pulse_rising", cell.outputs[0], level, clock_time, clock_time, stop, reference)

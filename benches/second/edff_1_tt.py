@@ -117,13 +117,17 @@ def state_of(when):
     return levels
 
 
-def read_liberty(path=LIBERTY, cell=CELL):
+def load_liberty(path):
     if not Path(path).is_file():
         raise SecondFailure(f"no Liberty {path}; it is written by python -m ivmon.characterise")
     try:
-        library = parse_liberty(Path(path).read_text())
+        return parse_liberty(Path(path).read_text())
     except Exception as error:
         raise SecondFailure(f"{path} is garbled ({type(error).__name__}: {str(error)[:200]})") from None
+
+
+def read_liberty(path=LIBERTY, cell=CELL):
+    library = load_liberty(path)
     units = {"time_unit": "1ns", "leakage_power_unit": "1nW"}
     for key, expected in units.items():
         if text_of(library.get(key)).lower() != expected.lower():

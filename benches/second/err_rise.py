@@ -4,11 +4,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-from liberty.parser import parse_liberty
-
 from edff_1_tt import (LIBERTY, MODELS, PROCESS, REPO, SPICEINIT, TEMPERATURE, VDD, SecondFailure, crossing,
-                       driver_edge, only, pwl, ramp, simulate, table, text_of)
+                       load_liberty, only, pwl, ramp, simulate, table, text_of)
 
 CELLS = ("edff_1", "tdff_1", "cnff_1")
 CORNER = "tt_025C_1v28"
@@ -28,12 +25,7 @@ class Point:
 
 def read_point(path, cell):
     """CLK to ERR rise of `cell` at the first point of its table, with that point's slew and load."""
-    if not Path(path).is_file():
-        raise SecondFailure(f"no Liberty {path}; it is written by python -m ivmon.characterise")
-    try:
-        library = parse_liberty(Path(path).read_text())
-    except Exception as error:
-        raise SecondFailure(f"{path} is garbled ({type(error).__name__}: {str(error)[:200]})") from None
+    library = load_liberty(path)
     if text_of(library.get("time_unit")).lower() != "1ns":
         raise SecondFailure(f"{path}: time_unit is {text_of(library.get('time_unit'))}, expected 1ns")
     templates = {text_of(group.args[0]): group for group in library.get_groups("lu_table_template") if group.args}
@@ -73,46 +65,56 @@ def expected_edff(falls, glitches):
 
 
 # RUNS
-def edge_times(start, offset, slew):
-    """Two settling CLK edges from `start`, then the edge under test, and D's change `offset` from it."""
+PINS = {"CLK": "clk", "D": "d", "VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd", "Q": "q", "ERR": "err"}
+
+
+def settling(start, slew):
+    """Two settling CLK pulses from `start`, one SETTLE apart, and the time of the first edge."""
     first = start + ramp(slew)
-    clock = [(first, 1), (first + SETTLE / 2, 0), (first + SETTLE, 1), (first + 1.5 * SETTLE, 0)]
+    return first, [(first, 1), (first + SETTLE / 2, 0), (first + SETTLE, 1), (first + 1.5 * SETTLE, 0)]
+
+
+def edge_times(start, offset, slew):
+    """The settling pulses, then the edge under test, and D's change `offset` from it."""
+    first, clock = settling(start, slew)
     edge = first + 2 * SETTLE + abs(offset) + ramp(slew)
     return clock + [(edge, 1)], edge, edge + offset
 
 
-def run_case(run, cell, netlist, point, level, offset, title, times=None):
-    """D starts at the other level, the settling edges store it, and D moves to `level` at `offset` from
-    the edge under test (or at the times that `times` gives). Returns the edge time and the waves."""
-    clock, edge, change = times or edge_times(0.2e-9, offset, point.slew)
-    stop = edge + ramp(point.slew) + SETTLE + 2e-9
-    ports = {"CLK": "clk", "D": "d", "VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd", "Q": "q", "ERR": "err"}
+def high_phase_times(start, slew, share):
+    """The settling pulses, a D change `share` of a period after the last rising edge, and the edge
+    under test a period after that edge; a share under a half lands in the high phase."""
+    first, clock = settling(start, slew)
+    return clock + [(first + 2 * SETTLE, 1)], first + 2 * SETTLE, first + (1 + share) * SETTLE
+
+
+def port_order(netlist, cell):
     header = next((line for line in Path(netlist).read_text().splitlines()
                    if line.lower().startswith(f".subckt {cell}")), None)
     if header is None:
         raise SecondFailure(f"{netlist} has no .subckt {cell}")
     order = header.split()[2:]
-    if sorted(order) != sorted(ports):
+    if sorted(order) != sorted(PINS):
         raise SecondFailure(f"{netlist}: ports {order}")
+    return order
+
+
+def run_case(run, cell, netlist, order, point, level, times, title):
+    """D starts at the other level, the settling pulses store it, and D moves to `level`; `times` gives
+    the CLK edges, the edge under test and D's change. Returns the edge time and the waves."""
+    clock, edge, change = times
+    stop = edge + ramp(point.slew) + SETTLE + 2e-9
     lines = [f"* {cell} second simulation, {title}", f".lib {MODELS} {PROCESS}", f".include {Path(netlist).resolve()}",
              f".temp {TEMPERATURE}", f"vdd vdd 0 {VDD}",
              f"vclk clk 0 {pwl(0, clock, point.slew)}",
              f"vd d 0 {pwl(1 - level, [(change, level)], point.slew)}",
-             f"x1 {' '.join(ports[port] for port in order)} {cell}",
+             f"x1 {' '.join(PINS[port] for port in order)} {cell}",
              f"cq q 0 {point.load:.6g}", f"cerr err 0 {point.load:.6g}",
              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=14",
              f"tran {MAX_STEP / 4:.4g} {stop:.13g} 0 {MAX_STEP:.4g}", f"wrdata {title}.txt v(clk) v(d) v(q) v(err)",
              ".endc", ".end"]
     waves = simulate(run, title, "\n".join(lines) + "\n")[".txt"]
     return edge, waves
-
-
-def high_phase_times(start, slew, share):
-    """Settling edges, a D change `share` of a period after the last rising one, and the edge under
-    test a period after it; a share under a half lands in the high phase."""
-    first = start + ramp(slew)
-    clock = [(first, 1), (first + SETTLE / 2, 0), (first + SETTLE, 1), (first + 1.5 * SETTLE, 0)]
-    return clock + [(first + 2 * SETTLE, 1)], first + 2 * SETTLE, first + (1 + share) * SETTLE
 
 
 def err_fall(waves, edge):
@@ -130,51 +132,53 @@ def err_rise(waves, edge):
     return moment - edge, err[-1] > 0.9 * VDD
 
 
+def glitch(waves, edge, cell, what):
+    """ERR's rise through half the supply after an edge that must leave it low, or None."""
+    delay, stays = err_rise(waves, edge)
+    if delay is not None and stays:
+        raise SecondFailure(f"{cell}: ERR rises and stays after {what}")
+    return delay
+
+
 def second_err_rise(cell, liberty=LIBERTY, netlist=None, run=RUN):
     """(Liberty value, re-simulated value, the runs' delays) of CLK to ERR rise at the first table point."""
     netlist = Path(netlist or REPO / "build" / "extracted" / f"{cell}.spice")
     if not netlist.is_file():
         raise SecondFailure(f"no extracted netlist {netlist}; it is written by make")
+    order = port_order(netlist, cell)
     point = read_point(liberty, cell)
     run = Path(run) / cell
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(SPICEINIT)
-    late, glitches, runs = [], [], {}
-    if cell.startswith("edff"):
-        falls = []
-        for level in (1, 0):
-            edge, waves = run_case(run, cell, netlist, point, level, None, f"high_{level}",
-                                   high_phase_times(0.2e-9, point.slew, 0.25))
-            runs[f"D to {level} in the high phase"] = delay = err_fall(waves, edge)
-            if delay is None:
-                raise SecondFailure(f"{cell}: ERR does not fall at the edge after a D to {level} in the high phase")
-            falls.append(delay)
-            edge, waves = run_case(run, cell, netlist, point, level, None, f"low_{level}",
-                                   high_phase_times(0.2e-9, point.slew, 0.75))
-            delay, stays = err_rise(waves, edge)
-            runs[f"D to {level} in the low phase"] = delay
-            if delay is not None:
-                if stays:
-                    raise SecondFailure(f"{cell}: ERR rises and stays after a D to {level} in the low phase")
-                glitches.append(delay)
-        return point, expected_edff(falls, glitches), runs
-    offsets = late_offsets(REPO / "cells" / f"{cell}.pins.toml")
+    answers, glitches, runs = [], [], {}
     for level in (1, 0):
-        edge, waves = run_case(run, cell, netlist, point, level, offsets[level], f"late_{level}")
-        delay, stays = err_rise(waves, edge)
-        runs[f"late D to {level}"] = delay
-        if delay is None or not stays:
-            raise SecondFailure(f"{cell}: ERR does not rise and stay after a late D to {level}")
-        late.append(delay)
-        # the same D change well before the edge moves Q, and ERR may glitch as Q and the detector switch
-        edge, waves = run_case(run, cell, netlist, point, level, -SETTLE / 2, f"early_{level}")
-        delay, stays = err_rise(waves, edge)
-        runs[f"early D to {level}"] = delay
+        if cell.startswith("edff"):
+            # a D change in the high phase sets ERR through the shadow, and the next edge clears it
+            what = f"a D to {level} in the high phase"
+            edge, waves = run_case(run, cell, netlist, order, point, level,
+                                   high_phase_times(0.2e-9, point.slew, 0.25), f"high_{level}")
+            runs[what] = delay = err_fall(waves, edge)
+            if delay is None:
+                raise SecondFailure(f"{cell}: ERR does not fall at the edge after {what}")
+            quiet, times = f"a D to {level} in the low phase", high_phase_times(0.2e-9, point.slew, 0.75)
+        else:
+            what = f"a late D to {level}"
+            offset = late_offsets(REPO / "cells" / f"{cell}.pins.toml")[level]
+            edge, waves = run_case(run, cell, netlist, order, point, level, edge_times(0.2e-9, offset, point.slew),
+                                   f"late_{level}")
+            delay, stays = err_rise(waves, edge)
+            runs[what] = delay
+            if delay is None or not stays:
+                raise SecondFailure(f"{cell}: ERR does not rise and stay after {what}")
+            # the same D change well before the edge moves Q, and ERR may glitch as Q and the detector switch
+            quiet, times = f"an early D to {level}", edge_times(0.2e-9, -SETTLE / 2, point.slew)
+        answers.append(delay)
+        edge, waves = run_case(run, cell, netlist, order, point, level, times, f"quiet_{level}")
+        runs[quiet] = delay = glitch(waves, edge, cell, quiet)
         if delay is not None:
-            if stays:
-                raise SecondFailure(f"{cell}: ERR rises and stays after an early D to {level}")
             glitches.append(delay)
-    return point, expected(late, glitches), runs
+    rule = expected_edff if cell.startswith("edff") else expected
+    return point, rule(answers, glitches), runs
 
 
 def agrees(value, measured, tolerance=TOLERANCE):
