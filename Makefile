@@ -18,7 +18,8 @@ timed = start=$$(date +%s); $(2); status=$$?; \
 .PHONY: all setup gds lef extract lib verilog views abutment unit second function check test clean
 
 all: setup
-	@$(call timed,cells,$(MAKE) --no-print-directory -j$(JOBS) gds extract verilog)
+	@$(call timed,cells,$(MAKE) --no-print-directory -j$(JOBS) gds extract)
+	@$(call timed,characterisation,$(MAKE) --no-print-directory lib verilog)
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -43,9 +44,9 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 	signoff extract signoff/ivmon.toml $*
 
 # CHARACTERISATION
-# `make lib` characterises every cell at both corners into build/lib, and `make views` copies the
-# Liberty and the Verilog generated from it to lib/ and verilog/. The characterisation takes longer
-# than CI's budget on two cores, so CI checks the committed Liberty and rebuilds only the Verilog.
+# `make lib` characterises every cell at both corners into build/lib, and the Verilog models are
+# generated from its tt Liberty. `make views` copies both to lib/ and verilog/, which signoff
+# compares with the ones just built.
 LIBS := build/lib/ivmon__tt_025C_1v28.lib build/lib/ivmon__ss_n40C_1v28.lib
 BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
 
@@ -56,12 +57,11 @@ $(LIBS) &: $(EXTRACTED) $(wildcard cells/*.pins.toml) ivmon/characterise.py ivmo
 
 verilog: $(BUILT_VERILOG)
 
-$(BUILT_VERILOG) &: lib/ivmon__tt_025C_1v28.lib ivmon/verilog.py
-	$(PYTHON) -m ivmon.verilog lib/ivmon__tt_025C_1v28.lib --out build/verilog
+$(BUILT_VERILOG) &: build/lib/ivmon__tt_025C_1v28.lib ivmon/verilog.py
+	$(PYTHON) -m ivmon.verilog build/lib/ivmon__tt_025C_1v28.lib --out build/verilog
 
-views: lib
+views: lib verilog
 	cp $(LIBS) lib/
-	$(PYTHON) -m ivmon.verilog lib/ivmon__tt_025C_1v28.lib --out build/verilog
 	cp $(BUILT_VERILOG) verilog/
 
 # CHECKS

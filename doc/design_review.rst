@@ -118,10 +118,13 @@ Where the part that covers a row is not built yet, the cover names that part and
      - ``alter`` instead of reset, time steps from the edge rate, bracketed searches of about
        six steps and cut-down load copies. The stage budget is set again from the first cell
        timed at both corners on 2 cores.
-     - Open. The characteriser uses ``alter``, time steps from the slot and searches from a
-       bracket with a fixed count of steps. The load copies are no longer simulated (F5). It
-       is still far over budget (see Characterisation run), so CI checks the committed Liberty
-       and does not rebuild it (``library:characterise:nldm``).
+     - Open for the whole library. The characteriser uses ``alter``, time steps from the slot
+       and searches from a bracket with a fixed count of steps, and the load copies are no
+       longer simulated (F5). Each constraint search starts from the points of its table already
+       found, and errsticky4_1's E1 to E3 from E0's table. The four central cells take 986 s on
+       2 cores (see Characterisation run), inside the 20-minute stage, so ``make`` and CI
+       characterise them and ``signoff``'s rebuilt check compares ``lib/``. Five more flops at
+       the same cost would take about 33 minutes.
    * - F1. The tt hold corner cannot load
      - high
      - The platform copy prunes the ss Liberty to one explicit list that includes the flow's
@@ -138,9 +141,8 @@ Where the part that covers a row is not built yet, the cover names that part and
        against a target of 0.34 s a transient. CI still characterises every cell.
      - Open. Each transient starts from forced storage nets and every arc that it shows is
        taken from it, and the characteriser prints transients and seconds a transient for each
-       cell and corner. The run below took 0.31 to 0.63 s a transient for the flops and 0.26 to
-       0.29 s for errsticky4_1, against 0.34 s, with too many transients for the stage
-       (``library:characterise:nldm``).
+       cell and corner. The run below took 0.22 to 0.47 s a transient for the flops and 0.19 to
+       0.20 s for errsticky4_1, against 0.34 s, and the four cells fit the stage (R9).
    * - F3. Timed detector of tdff and cnff a cycle early
      - medium
      - cnff is modelled with a second register sampling D through a transport delay, and tdff
@@ -169,7 +171,7 @@ Where the part that covers a row is not built yet, the cover names that part and
        ideal source at the pin and a plain capacitor of the index value, as Liberty defines
        them and as ``signoff`` simulates them. The chain sets index_1's first point and the
        waveform, and four load pins set index_2's first point through their charge over
-       swing. Table runs take at least 250 time steps a slot.
+       swing. Table runs take at least 25 time steps a slot at a relative tolerance of 1e-4.
      - Covered in the characteriser (see Bench runs). ``ivmon.characterise`` stops when the
        chain's edge differs from the configured ``[models] waveform``
        (``test_a_driver_edge_past_the_configured_one_stops``), and the ideal source's edge
@@ -640,15 +642,26 @@ The push-out that decides a setup or hold is taken against CLK to Q with the sam
 the least load of the tables (four load pins), and its reference run puts the constrained change
 at least the table's CLK to output time plus two slews from the edge. With no load and one
 reference a clock slew, taken from the first bracket of the search, edff_1's hold of a falling
-D at tt_025C_1v28 (CLK and D at 823 ps) came out at 476 ps. In the Characterisation run it is
-269 ps, against 317 ps in the second simulation, which loads Q with the least table load too.
-That difference stays a listed miss (``library:characterise:nldm``). Near the boundary, Q's
-delay moves by only 3 ps for 10 ps of D offset, so a reference a few ps off moves the hold by
-tens of ps.
+D at tt_025C_1v28 (CLK and D at 823 ps) came out at 476 ps. Near the boundary, Q's delay moves
+by only 3 ps for 10 ps of D offset, so a reference a few ps off moves the hold by tens of ps.
+
+The second simulation of edff_1 needed 317 ps for that hold against 269 ps in Liberty. Its
+reference run put D's edge 2 ns after the CLK edge, and a D edge of 823 ps begins 0.58 ns
+before its middle, while Q crosses half the supply 1.74 ns after the edge. In the
+characteriser's bench that reference gave Q 1738 ps after the edge, a D 1 ns away 1747 ps and
+one 4.9 ns away 1751 ps, so the second simulation's push-out limit was 14 ps tighter. With its
+reference D 4 ns away it needs 277 ps for a falling D and 563 ps for a rising D, against 269 and
+555 ps in Liberty. That 8 ps stays a listed miss (``library:characterise:nldm``). Its setups now
+agree.
 
 The table runs took their longest time step as a 25th of the slot, which left two to four
 stored points on a slow output edge. At a 250th, slews moved by up to 43 % (errsticky4_1 CLK
-to ERR rise) and delays by up to 3.3 %; a 1000th moved slews by less than 0.4 % more.
+to ERR rise) and delays by up to 3.3 %; a 1000th moved slews by less than 0.4 % more. Those
+runs used ngspice's default relative tolerance of 1e-3. At 1e-4 the steps shorten only where
+something moves, and a 25th of the slot kept delays and slews within 1.8 % and energies within
+2 % or 0.1 fJ of a 1000th at 1e-3. That was checked at two corner points of every cell at
+tt_025C_1v28 and at two or three corner and middle points of each flop at ss_n40C_1v28, where a
+250th at 1e-3 was up to 2.5 % off in energy and took more than twice as long.
 
 Three further misses came from what was counted, not from the bench:
 
@@ -675,9 +688,12 @@ Three further misses came from what was counted, not from the bench:
 Characterisation run
 --------------------
 
-``python -m ivmon.characterise --jobs 8`` on an 8-core machine, with the ideal-source bench
-(F5) as committed in 0f46baf; ``s a transient`` is ngspice's time in the session over its
-transients, ``job`` the whole single-thread job.
+``taskset -c 6,7 python -m ivmon.characterise --jobs 2`` on two cores of an 8-core machine,
+with the characteriser of the commit that brought the characterisation into ``make``. The same
+run with six jobs on six other cores, started at the same time, wrote the same two Liberty
+files byte for byte, and these are the committed ones. For their first half both runs shared
+the machine, so the times are high. ``s a transient`` is ngspice's time in the session over
+its transients, ``job`` the whole single-thread job.
 
 .. list-table::
    :header-rows: 1
@@ -689,55 +705,56 @@ transients, ``job`` the whole single-thread job.
      - Job, s
    * - edff_1
      - tt_025C_1v28
-     - 1302
-     - 0.34
-     - 456
+     - 877
+     - 0.29
+     - 267
    * - tdff_1
      - tt_025C_1v28
-     - 672
-     - 0.58
-     - 404
+     - 477
+     - 0.47
+     - 234
    * - cnff_1
      - tt_025C_1v28
-     - 649
-     - 0.63
-     - 426
+     - 485
+     - 0.34
+     - 173
    * - errsticky4_1
      - tt_025C_1v28
-     - 1875
-     - 0.29
-     - 554
+     - 1057
+     - 0.19
+     - 202
    * - edff_1
      - ss_n40C_1v28
-     - 1307
-     - 0.31
-     - 427
+     - 945
+     - 0.22
+     - 217
    * - tdff_1
      - ss_n40C_1v28
-     - 648
-     - 0.60
-     - 404
+     - 502
+     - 0.45
+     - 235
    * - cnff_1
      - ss_n40C_1v28
-     - 633
-     - 0.63
-     - 417
+     - 466
+     - 0.40
+     - 198
    * - errsticky4_1
      - ss_n40C_1v28
-     - 1951
-     - 0.26
-     - 532
+     - 1139
+     - 0.20
+     - 232
 
-The eight jobs add up to 3,620 s of one core, about 30 minutes on 2 cores, against 13,268 s
-on the thesis bench. The five larger drives are flops like these, so nine cells at both
-corners would take about 65 minutes there, against the 20-minute stage. Most transients are
-constraint searches (edff_1 checks every falling-edge offset with the shadow storing either
-level, errsticky4_1 searches four E inputs), and the flops' table runs are the longest single
-transients at 250 time steps a slot. Sharing one search's bracket with the neighbouring pin and
-point, fewer events a table run and a leaner model file would each cut it; none of these is
-done yet.
+The run took 986 s from start to end, with 1,758 s of jobs and the bare chains and the driver
+waveform before them, against 3,620 s of jobs and about 30 minutes for the run before. The table
+runs take 25 steps a slot at a relative tolerance of 1e-4 (see Bench runs), each constraint
+search starts from the points of its table already found, so that it takes its six steps
+without widening its bracket, errsticky4_1's E1 to E3 start from E0's table with five, the
+reference run of a check is shared by the pin's slews, and a pulse width tries the start state
+that failed last first. tdff_1's and cnff_1's table runs, with their late D events, remain the
+longest part of their jobs, and edff_1's and errsticky4_1's constraint searches of theirs. The
+five larger drives are flops like these, so nine cells at both corners would take about
+33 minutes on 2 cores, against the 20-minute stage.
 
 ``signoff run signoff/ivmon.toml --only liberty,logic,arcs,rebuilt`` on that Liberty passed
-logic (29 items), liberty (52) and every arcs item of the four cells at both corners (225 of
-238, the other 13 being the pending rows that it asked to remove). ``make second`` gave the
-figures of ``library:characterise:nldm``.
+rebuilt (11 items, the Liberty among them), logic (29), liberty (52) and arcs (225). ``make
+second`` gave the figures of ``library:characterise:nldm``.

@@ -42,6 +42,8 @@ SLEW_TOLERANCE = 0.5
 SOURCE_RAMP = 20e-12
 PULSE_FLOOR = 1.0           # least CLK pulse searched, in slews
 TRIAL_DIVISION = 30         # least time steps a constraint or pulse run
+TABLE_DIVISION = 25         # least time steps a slot of a table run
+TABLE_RELTOL = 1e-4
 FORCE_TIME = 2e-12          # the state nets are released after this
 
 
@@ -272,7 +274,7 @@ class Bench:
             lines.append(f"cload_{output.lower()} {output.lower()} 0 1e-18")
         return "\n".join(lines + [".end"]) + "\n"
 
-    def simulate(self, name, events, stop, state, slews, load, max_step, hold=False):
+    def simulate(self, name, events, stop, state, slews, load, max_step, hold=False, reltol=1e-3):
         """One transient. `events` maps each input to its (pin time, level) list, `slews` each input
         to its chain capacitors and delays by the level its edge goes to, `load` is the capacitor on
         every output. With `edge`, `slews` gives each input its slew by level in place of the delays."""
@@ -292,7 +294,7 @@ class Bench:
         output = self.run / f"{name}.txt"
         output.unlink(missing_ok=True)
         stop = float(f"{stop:.6g}")
-        commands += [f"tran {max_step / 4:.4g} {stop:.6g} 0 {max_step:.4g}",
+        commands += [f"option reltol={reltol:g}", f"tran {max_step / 4:.4g} {stop:.6g} 0 {max_step:.4g}",
                      f"wrdata {name}.txt " + " ".join(self.vectors[1:]), "destroy all"]
         begin = time.monotonic()
         self.session.command(commands, name)
@@ -370,6 +372,24 @@ def bisect(passes, good, bad, steps=SEARCH_STEPS, open_ends=False):
         if bad == ends[1] and passes(bad):
             raise Failure(f"the bracket's failing end {bad * 1e12:+.1f} ps passes")
     return good, bad
+
+
+def bracket(table, row, column, slews, wide, sibling=None):
+    """Centre, half width and step count of a constraint's search at a CLK slew `row` and a pin slew
+    `column` of the 3x3 table, from the points of the table found so far or from another data pin's
+    table."""
+    if sibling is not None:
+        return sibling[row][column], 0.03e-9 + 0.1 * max(slews[row], slews[column]), SEARCH_STEPS - 1
+    if row == 0 and column == 0:
+        return 0.0, wide, SEARCH_STEPS + 2
+    # A slower edge moves the constraint by up to about half its slew. Inside the table the row
+    # above gives the change along a row.
+    if row == 0:
+        return table[0][column - 1], 0.06e-9 + 0.75 * (slews[column] - slews[column - 1]), SEARCH_STEPS
+    if column == 0:
+        return table[row - 1][0], 0.06e-9 + 0.75 * (slews[row] - slews[row - 1]), SEARCH_STEPS
+    centre = table[row][column - 1] + table[row - 1][column] - table[row - 1][column - 1]
+    return centre, 0.06e-9 + 0.25 * max(slews[row], slews[column]), SEARCH_STEPS
 
 
 # EVENTS
@@ -479,7 +499,6 @@ class Characteriser:
         self.drive = {}             # (pin, slew point) -> ({level: capacitor}, {level: delay})
         self.count = 0
         self.references = {}
-        self.division = 250          # least time steps a slot; 25 left output slews up to 43 % off
         self.shift = 0.0             # of the late D offsets, with the CLK slew
         self.leak = 0.0              # mean leakage power, taken off every energy
         self.deviation = 0.0
@@ -494,14 +513,14 @@ class Characteriser:
     def where(self, text):
         return f"{self.cell.name} {self.corner}: {text}"
 
-    def simulate(self, sequence, load, max_step, name=None, drive=None, hold=False):
+    def simulate(self, sequence, load, max_step, name=None, drive=None, hold=False, reltol=1e-3):
         self.count += 1
         slews = {pin: (drive or {}).get(pin, ({0: 1e-18, 1: 1e-18}, {0: 0.0, 1: 0.0})) for pin in self.cell.inputs}
         self.bench.levels = dict(sequence.levels)
         stop = sequence.time + sequence.slot
         try:
             waves = self.bench.simulate(name or f"run{self.count:04d}", sequence.sources(), stop, sequence.state,
-                                        slews, load, max_step, hold)
+                                        slews, load, max_step, hold, reltol)
             # the bench rounds the stop time it gives ngspice
             return waves, min(stop, float(waves["time"][-1]))
         except Failure as error:
@@ -669,11 +688,15 @@ class Characteriser:
         # a pin that indexes no table of the family keeps the first slew point, so a late D lands
         # where the description says at every CLK slew
         drive = {pin: self.drive[(pin, index if pin in self.indexed() else 0)] for pin in self.cell.inputs}
-        # the outputs' own edges need the short steps where the inputs are slow
-        max_step = max(2e-12, slot / self.division)
+        # The outputs' own edges need short steps where the inputs are slow. A tighter relative
+        # tolerance shortens them only where something moves: 25 steps a slot at 1e-4 kept delays
+        # and slews within 1.8 % and energies within 2 % or 0.1 fJ of 1000 steps a slot at both
+        # corners, where 250 steps at the default 1e-3 were 2.5 % off in energy and took more than
+        # twice as long.
+        max_step = max(2e-12, slot / TABLE_DIVISION)
         for attempt in range(3):
             try:
-                waves, stop = self.simulate(sequence, load, max_step, drive=drive)
+                waves, stop = self.simulate(sequence, load, max_step, drive=drive, reltol=TABLE_RELTOL)
                 return sequence, moves(waves, self.cell, sequence.events, stop), waves
             except Failure as error:
                 if "has not settled" not in str(error) or attempt == 2:
@@ -988,7 +1011,8 @@ class Characteriser:
     def search(self, kind, pin, level, clock_index, pin_index, guess, width, steps):
         """Bisection of one constraint in a bracket around `guess`. The ends are simulated only when
         every step went one way; a bracket that does not hold the change is widened, twice at most."""
-        key = (kind, pin, level, clock_index, pin_index)
+        # the pin's slew does not move the output once its edge lies far from the clock's
+        key = (kind, pin, level, clock_index)
         if key not in self.references:
             # A change after the edge that comes before the output has settled moves it, and a slow
             # pin is still moving well past its middle, so the reference lies at least the table's
@@ -1034,16 +1058,18 @@ class Characteriser:
                 checks += [(pin, "hold_falling", level) for level in (1, 0)]
         if cell.clear:
             checks += [(cell.clear, "recovery_rising", 1), (cell.clear, "removal_rising", 1)]
+        slews = [self.slews[index] for index in CHECK_POINTS]
         result = {}
         for pin, kind, level in checks:
             table = [[None] * len(CHECK_POINTS) for _ in CHECK_POINTS]
-            guess, width, steps = 0.0, wide, 8
+            # the collector's data pins differ only in their place in the stack
+            sibling = next((tables[direction] for (other, other_kind), tables in result.items()
+                            for direction in tables if other_kind == kind and direction == ("rise" if level else "fall")
+                            and other in cell.data), None)
             for a, clock_index in enumerate(CHECK_POINTS):
                 for b, pin_index in enumerate(CHECK_POINTS):
-                    good, bad = self.search(kind, pin, level, clock_index, pin_index, guess, width, steps)
-                    table[a][b] = good
-                    guess, width, steps = good, 0.06e-9 + 0.5 * max(self.slews[clock_index], self.slews[pin_index]), 6
-                guess = table[a][0]
+                    guess, width, steps = bracket(table, a, b, slews, wide, sibling)
+                    table[a][b] = self.search(kind, pin, level, clock_index, pin_index, guess, width, steps)[0]
             result.setdefault((pin, kind), {})["rise" if level else "fall"] = table
         return result
 
@@ -1106,9 +1132,16 @@ class Characteriser:
                         raise Failure(self.where(f"CLK {name} pulse of {wide * 1e12:.0f} ps does not work"))
                     references.append(works[1])
 
+                order = list(range(len(runs)))
+
                 def passes(value):
-                    return all(self.pulse_trial(high, value, index, reference, level, state)[0]
-                               for (level, state), reference in zip(runs, references))
+                    # the start that failed last is tried first
+                    for position, number in enumerate(order):
+                        (level, state), reference = runs[number], references[number]
+                        if not self.pulse_trial(high, value, index, reference, level, state)[0]:
+                            order.insert(0, order.pop(position))
+                            return False
+                    return True
 
                 # a narrower pulse of the models waveform reaches less than two thirds of the supply
                 lower = max(PULSE_FLOOR * slew, guess - width)

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ivmon.characterise import (HIGH, LOW, WAVEFORM_TOLERANCE, Bench, Characteriser, bare_job, bisect, check_index,
+from ivmon.characterise import (HIGH, LOW, SEARCH_STEPS, WAVEFORM_TOLERANCE, Bench, Characteriser, bare_job, bisect,
+                                bracket, check_index,
                                 configured_waveform, crossing, description_of, edge_times, excursion, geometric,
                                 kit_ranges, load_index, models_edge, netlist_of, read_cell, same_waveform, settled,
                                 slew_index, worst)
@@ -120,6 +121,43 @@ def test_bisect_straddles_the_threshold(good, bad):
 def test_bisect_stops_on_a_bracket_without_the_change(good, bad, message, open_ends):
     with pytest.raises(Failure, match=message):
         bisect(lambda value: value < THRESHOLD, good, bad, 6, open_ends=open_ends)
+
+
+# CONSTRAINT BRACKETS
+SLEWS = [0.1e-9, 0.8e-9, 5e-9]
+
+
+def test_first_point_searches_the_wide_bracket_around_zero():
+    assert bracket([[None] * 3 for _ in range(3)], 0, 0, SLEWS, 2.5e-9) == (0.0, 2.5e-9, SEARCH_STEPS + 2)
+
+
+@pytest.mark.parametrize("row, column, centre", [(0, 1, 100e-12), (1, 0, 100e-12), (0, 2, 300e-12), (2, 0, 200e-12)])
+def test_table_edges_start_from_their_neighbour_with_room_for_the_slew_step(row, column, centre):
+    table = [[100e-12, 300e-12, None], [200e-12, None, None], [None] * 3]
+    guess, width, steps = bracket(table, row, column, SLEWS, 2.5e-9)
+    step = SLEWS[max(row, column)] - SLEWS[max(row, column) - 1]
+    assert guess == pytest.approx(centre)
+    assert width == pytest.approx(0.06e-9 + 0.75 * step)
+    assert steps == SEARCH_STEPS
+
+
+@pytest.mark.parametrize("row, column", [(1, 2), (2, 1)])
+def test_inner_points_add_the_change_of_the_row_above(row, column):
+    table = [[100e-12, 400e-12, 1500e-12], [-300e-12, 50e-12, 900e-12], [-1700e-12, None, None]]
+    guess, width, _ = bracket(table, row, column, SLEWS, 2.5e-9)
+    expected = table[row][column - 1] + table[row - 1][column] - table[row - 1][column - 1]
+    assert guess == pytest.approx(expected)
+    assert width == pytest.approx(0.06e-9 + 0.25 * 5e-9)
+
+
+def test_a_sibling_pin_sets_a_narrow_bracket_at_every_point():
+    sibling = [[10e-12, 20e-12, 30e-12], [40e-12, 50e-12, 60e-12], [70e-12, 80e-12, 90e-12]]
+    for row in range(3):
+        for column in range(3):
+            guess, width, steps = bracket([[None] * 3 for _ in range(3)], row, column, SLEWS, 2.5e-9, sibling)
+            assert guess == sibling[row][column]
+            assert width == pytest.approx(0.03e-9 + 0.1 * max(SLEWS[row], SLEWS[column]))
+            assert steps == SEARCH_STEPS - 1
 
 
 # DRIVER WAVEFORM

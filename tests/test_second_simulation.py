@@ -243,9 +243,8 @@ def test_garbled_waveform_fails(tmp_path):
 # SECOND SIMULATION
 @pytest.mark.bench
 @pytest.mark.xfail(strict=True, reason="listed miss: at CLK and D slews of 0.82 ns the Liberty's edff_1 hold_rising "
-                   "of a falling D is 0.269 ns where the second simulation needs 0.317 ns, and its setup of a "
-                   "rising D -0.005 ns where the cell still works at -0.021 ns; the hold of a rising D, the setup "
-                   "of a falling D, the CLK to Q rise energy and the leakage agree")
+                   "is 0.555 ns for a rising D and 0.269 ns for a falling D, where the second simulation needs "
+                   "0.563 and 0.277 ns; both setups, the CLK to Q rise energy and the leakage agree")
 def test_edff_1_tt_against_second_simulation(capsys):
     for path, writer in ((LIBERTY, "make views"), (NETLIST, "make")):
         if not path.is_file():

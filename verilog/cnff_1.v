@@ -43,12 +43,12 @@ module cnff_1 (
 
     // delays at input slew 0.82293 ns and load 0.180556 pF, checks at slews 0.82293 ns (CLK) and 0.82293 ns (D), from ivmon__tt_025C_1v28.lib
     specify
-        (posedge CLK => (Q : D)) = (3.1094, 3.0317);
-        (posedge CLK => (ERR : D)) = (3.3913, 5.1172);
+        (posedge CLK => (Q : D)) = (3.1140, 3.0348);
+        (posedge CLK => (ERR : D)) = (3.3916, 5.1188);
 
         $width(posedge CLK, 1.4479);
         $width(negedge CLK, 1.3470);
-        $setuphold(posedge CLK, D, 0.8373, 0.6587);
+        $setuphold(posedge CLK, D, 0.8001, 0.6581);
     endspecify
 
 endmodule

@@ -37,14 +37,14 @@ module edff_1 (
 
     // delays at input slew 0.82293 ns and load 0.140174 pF, checks at slews 0.82293 ns (CLK) and 0.82293 ns (D), from ivmon__tt_025C_1v28.lib
     specify
-        (posedge CLK => (Q : D)) = (2.6531, 2.5821);
-        (posedge CLK => (ERR : D)) = (2.8768, 2.8768);
-        (D => ERR) = (2.4111, 2.4034);
+        (posedge CLK => (Q : D)) = (2.6559, 2.5817);
+        (posedge CLK => (ERR : D)) = (2.8797, 2.8797);
+        (D => ERR) = (2.4144, 2.4074);
 
         $width(posedge CLK, 1.1801);
         $width(negedge CLK, 1.2536);
-        $setuphold(posedge CLK, D, 0.3012, 0.5706);
-        $setuphold(negedge CLK, D, 0.3192, 0.2874);
+        $setuphold(posedge CLK, D, 0.2871, 0.5552);
+        $setuphold(negedge CLK, D, 0.3137, 0.2906);
     endspecify
 
 endmodule

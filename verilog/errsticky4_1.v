@@ -33,16 +33,16 @@ module errsticky4_1 (
 
     // delays at input slew 0.82293 ns and load 0.024158 pF, checks at slews 0.82293 ns (CLK) and 0.82293 ns (E0, E1, E2, E3, RESET_B), from ivmon__tt_025C_1v28.lib
     specify
-        (posedge CLK => (ERR : {E0, E1, E2, E3})) = (1.6951, 1.6951);
-        (RESET_B => ERR) = (1.1981, 1.1981);
+        (posedge CLK => (ERR : {E0, E1, E2, E3})) = (1.6953, 1.6953);
+        (RESET_B => ERR) = (1.1978, 1.1978);
 
         $width(posedge CLK, 1.1086);
         $width(negedge CLK, 1.2159);
-        $setuphold(posedge CLK, E0, 1.9470, -0.3118);
-        $setuphold(posedge CLK, E1, 1.9665, -0.3118);
-        $setuphold(posedge CLK, E2, 1.8980, -0.3118);
-        $setuphold(posedge CLK, E3, 1.8884, -0.2971);
-        $recrem(posedge RESET_B, posedge CLK, -0.2321, 0.3983);
+        $setuphold(posedge CLK, E0, 1.9412, -0.3110);
+        $setuphold(posedge CLK, E1, 1.9693, -0.3110);
+        $setuphold(posedge CLK, E2, 1.8991, -0.3110);
+        $setuphold(posedge CLK, E3, 1.8780, -0.2969);
+        $recrem(posedge RESET_B, posedge CLK, -0.2254, 0.3995);
     endspecify
 
 endmodule

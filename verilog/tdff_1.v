@@ -43,12 +43,12 @@ module tdff_1 (
 
     // delays at input slew 0.82293 ns and load 0.173812 pF, checks at slews 0.82293 ns (CLK) and 0.82293 ns (D), from ivmon__tt_025C_1v28.lib
     specify
-        (posedge CLK => (Q : D)) = (2.9297, 2.8966);
-        (posedge CLK => (ERR : D)) = (3.4083, 4.7349);
+        (posedge CLK => (Q : D)) = (2.9310, 2.8955);
+        (posedge CLK => (ERR : D)) = (3.4112, 4.7373);
 
         $width(posedge CLK, 1.2170);
         $width(negedge CLK, 1.2945);
-        $setuphold(posedge CLK, D, 0.3060, 2.0375);
+        $setuphold(posedge CLK, D, 0.3066, 2.0380);
     endspecify
 
 endmodule

@@ -26,7 +26,10 @@ LEAKAGE_STATE = {"CLK": 0, "D": 0, "Q": 0, "ERR": 0}
 STORAGE = {"s": VDD, "h": 0.0}  # slave and shadow latch in that state, Q = !s
 ERR_LOAD = 2e-15
 
-EARLY = 2e-9                    # D's distance from the edge in the reference runs
+# A reference D must not move before Q has settled. At CLK and D slews of 0.82 ns Q crosses
+# half the supply 1.74 ns after the edge, and in the characteriser's runs a D edge centred 2 ns
+# after it, which begins 0.58 ns earlier, made Q 13 ps faster than a D 4.9 ns away.
+EARLY = 4e-9                    # D's distance from the edge in the reference runs
 PUSH_OUT = 0.10
 MARGIN_SHARE, MARGIN_FLOOR = 0.10, 15e-12
 QUIET = 0.5                     # share of the supply a captured Q may move afterwards

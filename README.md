@@ -19,7 +19,7 @@ What is not met yet is listed in `signoff/pending`.
 On a fresh machine, from the repository root:
 
 ```
-make        # installs the Python package, builds GDS and LEF of every cell and extracts them
+make        # installs the Python package, builds GDS and LEF of every cell, extracts and characterises them
 make test   # unit tests, the function benches, the abutment array, and signoff run
 ```
 
@@ -27,11 +27,11 @@ make test   # unit tests, the function benches, the abutment array, and signoff 
 
 ## Characterisation
 
-`make lib` characterises every cell of `signoff/ivmon.toml` at tt_025C_1v28 and ss_n40C_1v28 on the extracted netlists and writes `build/lib/ivmon__CORNER.lib`; `make views` copies them to `lib/` and writes the Verilog models in `verilog/` from the tt_025C_1v28 Liberty. Both are generated files: edit the characteriser or the cell, never the views.
+`make lib` characterises every cell of `signoff/ivmon.toml` at tt_025C_1v28 and ss_n40C_1v28 on the extracted netlists and writes `build/lib/ivmon__CORNER.lib`, and `make verilog` writes the Verilog models in `build/verilog` from the tt_025C_1v28 Liberty. `make views` copies both to `lib/` and `verilog/`. Both are generated files: edit the characteriser or the cell, never the views.
 
 `python -m ivmon.characterise` runs one ngspice session a cell and corner, in `build/char/CORNER/CELL`. Three of the kit's sky130_fd_sc_hd__inv_2 with a capacitor on the last set the driver edge: the bare chain's slowest edge into any input is the slew index's first point, and its edge into edff_1 CLK at the middle slew point, normalised, is `[models] waveform` in `signoff/ivmon.toml`. The tables, constraints, pulse widths, capacitances and leakage are then taken as Liberty defines them, with that edge as an ideal source at each pin and a plain capacitor of the index value on each output. A chain that no longer gives the configured edge stops the run, and `build/lib/waveform.toml` holds the new one. `cells/CELL.pins.toml` describes the cell to it: its pins, the storage nets that each run starts from and their Liberty state, and for tdff and cnff the D offsets that the main flop misses and the detector takes. The slew index runs from the bare chain's edge into the heaviest input of the library to the kit's largest slew, 5 ns, and the load index from four times the charge over swing of the cell's load pin (D, or E0 for errsticky4_1) to the larger of ten times that and the kit's largest load on sky130_fd_sc_hd__dfxtp_1, both from the kit's ss_n40C_1v28 Liberty, since the kit has none at tt_025C_1v28.
 
-The characterisation is not part of `make`: it takes longer than CI's budget on two cores (see `signoff/pending`), so CI checks the committed Liberty with `signoff` and rebuilds the Verilog from it.
+`make` runs the characterisation after the extraction, with one job a core, and prints its time as the stage `characterisation`. `signoff`'s rebuilt check then compares the committed `lib/` and `verilog/` with the ones just built.
 
 ## Tools
 
