@@ -86,10 +86,11 @@ Where the part that covers a row is not built yet, the cover names that part and
        and plain capacitors: a late D of each direction and an early one for tdff_1 and
        cnff_1, and for edff_1 a D change in the high phase (ERR falls at the next edge) and
        one in the low phase (ERR may glitch). At tt_025C_1v28 it gives tdff_1 1.9114 ns
-       against 1.9111 ns in Liberty, cnff_1 1.8477 against 1.8480 ns and edff_1 1.5621
-       against 1.6233 ns, within the 10 % it allows
-       (``test_clk_to_err_rise_against_second_simulation``). For edff_1 Liberty takes the
-       slower of the two ERR falls (1.6230 ns), the second simulation the earlier.
+       against 1.9122 ns in Liberty, cnff_1 1.8477 against 1.8503 ns and edff_1 1.5621
+       against 1.5639 ns, within the 10 % it allows
+       (``test_clk_to_err_rise_against_second_simulation``). For edff_1 both take the earlier
+       of the two ERR falls at the edge, where the slower (1.6230 ns in the second simulation)
+       stood in Liberty before.
    * - R6. window_halved cannot fail its row
      - high
      - The fault moves tdff_1's closing edge halfway to its opening edge in the lib/ files of
@@ -130,9 +131,9 @@ Where the part that covers a row is not built yet, the cover names that part and
      - The platform copy prunes the ss Liberty to one explicit list that includes the flow's
        own cells (or empties the adder map). Our characteriser writes tt for exactly that list
        with the kit's ss indices, and a test checks that both corners name the same cells.
-     - Open. The tt Liberty of the kit cells comes with the characteriser
-       (``library:characterise:nldm``) and the pruned platform copy with the block
-       (``library:block:pipe_err``). The test that both corners name the same cells is not
+     - Open. The characteriser takes our cells only. The tt Liberty of the kit cells and the
+       pruned platform copy come with the block (``ivmon:routed:run``,
+       ``library:block:pipe_err``). The test that both corners name the same cells is not
        written yet and has no row of its own in ``signoff/pending``.
    * - F2. Characterisation over budget
      - high
@@ -190,8 +191,8 @@ Where the part that covers a row is not built yet, the cover names that part and
      - high
      - tt_025C_1v28 is a hold corner too, with the kit cells characterised there by our
        characteriser. The SDC states a high phase that meets setup and hold at both corners.
-     - Open. The block (``library:block:pipe_err``) and the kit cells' tt Liberty
-       (``library:characterise:nldm``). Run ``benches/review/run_hold_path_ratio.sh``.
+     - Open. The block and the kit cells' tt Liberty (``ivmon:routed:run``,
+       ``library:block:pipe_err``). Run ``benches/review/run_hold_path_ratio.sh``.
    * - C3. One window figure for both D directions
      - high
      - The window attributes are given for a rising and a falling D apart. The bench runs both
@@ -689,11 +690,12 @@ Characterisation run
 --------------------
 
 ``taskset -c 6,7 python -m ivmon.characterise --jobs 2`` on two cores of an 8-core machine,
-with the characteriser of the commit that brought the characterisation into ``make``. The same
-run with six jobs on six other cores, started at the same time, wrote the same two Liberty
-files byte for byte, and these are the committed ones. For their first half both runs shared
-the machine, so the times are high. ``s a transient`` is ngspice's time in the session over
-its transients, ``job`` the whole single-thread job.
+with the characteriser of b5a5739. The same run with six jobs on six other cores, started at
+the same time, wrote the same two Liberty files byte for byte. For their first half both runs
+shared the machine, so the times are high. The committed Liberty comes from a six-job run of
+the next commit's characteriser, which differs only in edff_1's CLK to ERR rise (R5) and ran
+the same transients. ``s a transient`` is ngspice's time in the session over its
+transients, ``job`` the whole single-thread job.
 
 .. list-table::
    :header-rows: 1

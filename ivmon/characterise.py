@@ -891,11 +891,13 @@ class Characteriser:
         glitch_only = (cell.clock, "ERR", "glitch") in arcs and (cell.clock, "ERR", "rise") not in result
         if cell.family == "edff" and (cell.clock, "ERR", "fall") in result:
             # edff's ERR rises after a CLK edge only as the glitch; where it does not cross half the
-            # supply, the ERR fall of the same edge stands in, with ERR's rising slew from D
+            # supply, the earliest ERR fall of the same edge stands in, with ERR's rising slew from D
             fall = result[(cell.clock, "ERR", "fall")]
             glitch = arcs.get((cell.clock, "ERR", "glitch"), {}).get("entries", {})
             rise = result.get(("D", "ERR", "rise"))
             delay = np.array(fall["delay"])
+            for (i, j), entries in arcs[(cell.clock, "ERR", "fall")]["entries"].items():
+                delay[i, j] = min(entry[0] for entry in entries)
             for (i, j), entries in glitch.items():
                 delay[i, j] = min(delay[i, j], min(entries))
             result[(cell.clock, "ERR", "rise")] = {"delay": delay.tolist(), "slew": rise["slew"] if rise else fall["slew"],

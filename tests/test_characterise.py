@@ -160,6 +160,36 @@ def test_a_sibling_pin_sets_a_narrow_bracket_at_every_point():
             assert steps == SEARCH_STEPS - 1
 
 
+# EDFF CLK TO ERR RISE
+class EdffStub:
+    cell = type("Cell", (), {"family": "edff", "clock": "CLK", "name": "edff_1"})()
+
+    def where(self, text):
+        return text
+
+
+def err_arcs(falls, glitches=None):
+    arcs = {("CLK", "ERR", "fall"): {"entries": {(0, 0): [(delay, 30e-12, "capture") for delay in falls]},
+                                     "energy": {(0, 0): 1e-15}},
+            ("D", "ERR", "rise"): {"entries": {(0, 0): [(0.4e-9, 25e-12, "data")]}, "energy": {(0, 0): 1e-15}}}
+    if glitches:
+        arcs[("CLK", "ERR", "glitch")] = {"entries": {(0, 0): glitches}}
+    return arcs
+
+
+@pytest.mark.parametrize("falls", [(1.62e-9, 1.56e-9), (1.56e-9, 1.62e-9)])
+def test_edff_clk_to_err_rise_is_the_earliest_fall_and_the_fall_arc_the_latest(falls):
+    result = Characteriser.reduce(EdffStub(), err_arcs(falls), [0.1e-9], [10e-15])
+    assert result[("CLK", "ERR", "rise")]["delay"][0][0] == pytest.approx(1.56e-9)
+    assert result[("CLK", "ERR", "fall")]["delay"][0][0] == pytest.approx(1.62e-9)
+    assert result[("CLK", "ERR", "rise")]["slew"][0][0] == pytest.approx(25e-12)
+
+
+def test_edff_clk_to_err_rise_takes_an_earlier_glitch():
+    result = Characteriser.reduce(EdffStub(), err_arcs((1.62e-9, 1.56e-9), [1.50e-9, 1.70e-9]), [0.1e-9], [10e-15])
+    assert result[("CLK", "ERR", "rise")]["delay"][0][0] == pytest.approx(1.50e-9)
+
+
 # DRIVER WAVEFORM
 EDGE = [[-0.25, 0.0], [0.0, 0.2], [0.45, 0.5], [1.0, 0.8], [2.0, 1.0]]
 

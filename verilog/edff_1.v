@@ -38,7 +38,7 @@ module edff_1 (
     // delays at input slew 0.82293 ns and load 0.140174 pF, checks at slews 0.82293 ns (CLK) and 0.82293 ns (D), from ivmon__tt_025C_1v28.lib
     specify
         (posedge CLK => (Q : D)) = (2.6559, 2.5817);
-        (posedge CLK => (ERR : D)) = (2.8797, 2.8797);
+        (posedge CLK => (ERR : D)) = (2.8231, 2.8797);
         (D => ERR) = (2.4144, 2.4074);
 
         $width(posedge CLK, 1.1801);
