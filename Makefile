@@ -15,11 +15,12 @@ FUNCTION_CELLS := tdff_1 cnff_1 errsticky4_1
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup gds lef extract lib verilog views abutment unit second function check test clean
+.PHONY: all setup gds lef extract lib verilog views block abutment unit second function check test clean
 
 all: setup
 	@$(call timed,cells,$(MAKE) --no-print-directory -j$(JOBS) gds extract)
 	@$(call timed,characterisation,$(MAKE) --no-print-directory lib verilog)
+	@$(call timed,block flow,$(MAKE) --no-print-directory block)
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -64,6 +65,34 @@ views: lib verilog
 	cp $(LIBS) lib/
 	cp $(BUILT_VERILOG) verilog/
 
+# BLOCK
+# The flow runs from a copy of the sky130hd platform outside FLOW_HOME, whose Liberty is the
+# kit's ss_n40C_1v28 one cut down to block/kit_cells.txt.
+FLOW_HOME ?= /opt/orfs/flow
+PDK_ROOT ?= /opt/pdk
+KIT_SS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib
+BLOCK_RUN := build/block
+BLOCK_PLATFORM := $(BLOCK_RUN)/platform
+BLOCK_RESULTS := $(BLOCK_RUN)/results/sky130hd/pipe_err/base
+FLOW = TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	WORK_HOME=$(CURDIR)/$(BLOCK_RUN) NUM_CORES=$(JOBS)
+
+$(BLOCK_PLATFORM)/config.mk: block/kit_cells.txt $(KIT_SS_LIB) ivmon/kitcells.py
+	rm -rf $(BLOCK_PLATFORM) && mkdir -p $(BLOCK_RUN)
+	cp -rL $(FLOW_HOME)/platforms/sky130hd $(BLOCK_PLATFORM)
+	rm $(BLOCK_PLATFORM)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+	$(PYTHON) -m ivmon.kitcells prune --cells block/kit_cells.txt --kit $(KIT_SS_LIB) \
+		$(BLOCK_PLATFORM)/lib/ivmon_kit__ss_n40C_1v28.lib
+	sed -i 's#lib/sky130_fd_sc_hd__tt_025C_1v80.lib#lib/ivmon_kit__ss_n40C_1v28.lib#' $(BLOCK_PLATFORM)/config.mk
+	grep -q 'lib/ivmon_kit__ss_n40C_1v28.lib' $(BLOCK_PLATFORM)/config.mk
+
+$(BLOCK_RESULTS)/6_final.odb: $(BLOCK_PLATFORM)/config.mk $(GDS) $(wildcard block/*) lib/ivmon.sdc \
+		lib/ivmon__ss_n40C_1v28.lib $(wildcard lef/*.lef)
+	rm -rf $(BLOCK_RUN)/results $(BLOCK_RUN)/logs $(BLOCK_RUN)/reports $(BLOCK_RUN)/objects
+	$(FLOW) finish
+
+block: $(BLOCK_RESULTS)/6_final.odb
+
 # CHECKS
 abutment: gds
 	$(PYTHON) -m ivmon.abut
@@ -79,10 +108,10 @@ second:
 function: $(filter $(EXTRACTED),$(FUNCTION_CELLS:%=build/extracted/%.spice))
 	$(PYTHON) benches/function/run_function.py
 
-check: gds extract verilog
+check: gds extract verilog block
 	signoff run signoff/ivmon.toml
 
-test: gds extract verilog
+test: gds extract verilog block
 	@$(call timed,unit tests,$(MAKE) --no-print-directory unit)
 	@$(call timed,second simulations,$(MAKE) --no-print-directory second)
 	@$(call timed,function benches,$(MAKE) --no-print-directory function)
