@@ -15,7 +15,7 @@ FUNCTION_CELLS := tdff_1 cnff_1 errsticky4_1
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup gds lef extract lib verilog views abutment unit second function check test clean
+.PHONY: all setup gds lef extract lib verilog views abutment unit second function check test block-report clean
 
 all: setup
 	@$(call timed,cells,$(MAKE) --no-print-directory -j$(JOBS) gds extract)
@@ -88,6 +88,18 @@ test: gds extract verilog
 	@$(call timed,function benches,$(MAKE) --no-print-directory function)
 	@$(call timed,abutment,$(MAKE) --no-print-directory abutment)
 	@$(call timed,sign-off,$(MAKE) --no-print-directory check)
+
+# ROUTED BLOCK
+# The flow's run of the test block is kept under BLOCK_DIR, in the flow's own folders.
+BLOCK_DIR ?= build/block
+BLOCK_RUN ?= sky130hd/pipe_err/block
+ROUTE_LOG ?= $(BLOCK_DIR)/logs/$(BLOCK_RUN)/5_2_route.log
+BLOCK_NETLIST ?= $(BLOCK_DIR)/results/$(BLOCK_RUN)/6_final.v
+BLOCK_REPORT ?= build/block_report.txt
+
+block-report:
+	$(PYTHON) -m ivmon.blockreport --log $(ROUTE_LOG) --netlist $(BLOCK_NETLIST) \
+		--lef $(wildcard lef/*.lef) --out $(BLOCK_REPORT)
 
 clean:
 	rm -rf build

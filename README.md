@@ -33,6 +33,12 @@ make test   # unit tests, the function benches, the abutment array, and signoff 
 
 `make` runs the characterisation after the extraction, with one job a core, and prints its time as the stage `characterisation`. `signoff`'s rebuilt check then compares the committed `lib/` and `verilog/` with the ones just built.
 
+## Routed block
+
+The test block (pipe_err) is placed and routed by the OpenROAD flow, and its run is kept under `build/block/` in the flow's own folders. `make block-report` reads the detailed router's log (`logs/sky130hd/pipe_err/block/5_2_route.log`) and the final netlist (`results/sky130hd/pipe_err/block/6_final.v`), and prints a table with one row for each cell master of the block: its instances, the pin-access failures that the router names for it, and for our cells the met1 access points that `ivmon.pinaccess` counts in `lef/`, per pin at its worst track phase and orientation. The last line gives the total, and the same text is written to `build/block_report.txt`. `BLOCK_DIR`, `ROUTE_LOG` and `BLOCK_NETLIST` point it at another run.
+
+The command exits with 1 when the router names a failure, and with 2 when the log or the netlist cannot be read, when the log has no pin-access section, or when a pin-access line cannot be parsed. Note that the router checks pin access once for each class of instances with the same master, orientation and track offset and names only one instance of the class, so the count is of named instances. A missing access point (DRT-0073) is an error that stops the run. Because the flow runs pin access first in global routing, such a failure ends in `5_1_grt.log`, and `ROUTE_LOG` should then name that log.
+
 ## Tools
 
 | Tool | Used for |
@@ -53,13 +59,13 @@ Only a run of `signoff run signoff/ivmon.toml` whose last line is `SIGNOFF PASS`
 
 | Folder | Contents |
 |---|---|
-| `ivmon/` | technology, template, netlist reader, placement and its search, primitives, router, cell assembly, LEF writer, pin access, abutment array, characteriser, Liberty and Verilog writers |
+| `ivmon/` | technology, template, netlist reader, placement and its search, primitives, router, cell assembly, LEF writer, pin access, abutment array, characteriser, Liberty and Verilog writers, block report |
 | `cells/` | `CELL.cdl` schematics, `CELL.toml` placement plans and `CELL.pins.toml` descriptions for the characteriser |
 | `lef/`, `lib/`, `verilog/` | committed views; `lef/` is copied from `build/lef` by `make lef`, `lib/` and `verilog/` by `make views` |
 | `signoff/` | `ivmon.toml`, the locked `ivmon.limits.toml`, and `pending` |
 | `doc/` | the design review table (`design_review.rst`) with the runs behind it |
 | `benches/` | `function/` for the function benches of the extracted cells, `second/` for the second simulations of the Liberty, `review/` for the runs of the design review |
-| `tests/` | pytest tests, `cases/` for inputs we write, `faults/` for the planted test bugs |
+| `tests/` | pytest tests, `cases/` for inputs we write, `fixtures/` for files taken from tool runs, `faults/` for the planted test bugs |
 
 ## A new cell
 
