@@ -15,7 +15,7 @@ FUNCTION_CELLS := tdff_1 cnff_1 errsticky4_1
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup gds lef extract lib verilog views block abutment unit second function check test clean
+.PHONY: all setup gds lef extract lib verilog views block block-report abutment unit second function check test clean
 
 all: setup
 	@$(call timed,cells,$(MAKE) --no-print-directory -j$(JOBS) gds extract)
@@ -93,6 +93,15 @@ $(BLOCK_RESULTS)/6_final.odb: $(BLOCK_PLATFORM)/config.mk $(GDS) $(wildcard bloc
 
 block: $(BLOCK_RESULTS)/6_final.odb
 
+# pin access of every master, from the detailed router's log
+ROUTE_LOG ?= $(BLOCK_RUN)/logs/sky130hd/pipe_err/base/5_2_route.log
+BLOCK_NETLIST ?= $(BLOCK_RESULTS)/6_final.v
+BLOCK_REPORT ?= build/block_report.txt
+
+block-report: block
+	$(PYTHON) -m ivmon.blockreport --log $(ROUTE_LOG) --netlist $(BLOCK_NETLIST) \
+		--lef $(wildcard lef/*.lef) --out $(BLOCK_REPORT)
+
 # CHECKS
 abutment: gds
 	$(PYTHON) -m ivmon.abut
@@ -116,7 +125,9 @@ test: gds extract verilog block
 	@$(call timed,second simulations,$(MAKE) --no-print-directory second)
 	@$(call timed,function benches,$(MAKE) --no-print-directory function)
 	@$(call timed,abutment,$(MAKE) --no-print-directory abutment)
+	@$(call timed,block report,$(MAKE) --no-print-directory block-report)
 	@$(call timed,sign-off,$(MAKE) --no-print-directory check)
+
 
 clean:
 	rm -rf build
