@@ -15,7 +15,7 @@ FUNCTION_CELLS := tdff_1 cnff_1 errsticky4_1
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup gds lef extract lib verilog views abutment unit second function check test clean
+.PHONY: all setup gds lef extract lib kit verilog views abutment unit second function check test clean
 
 all: setup
 	@$(call timed,cells,$(MAKE) --no-print-directory -j$(JOBS) gds extract)
@@ -48,12 +48,23 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 # generated from its tt Liberty. `make views` copies both to lib/ and verilog/, which signoff
 # compares with the ones just built.
 LIBS := build/lib/ivmon__tt_025C_1v28.lib build/lib/ivmon__ss_n40C_1v28.lib
+KIT_LIB := build/lib/ivmon_kit__tt_025C_1v28.lib
+KIT_SS := build/kit/sky130_fd_sc_hd__ss_n40C_1v28.lib
 BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
 
-lib: $(LIBS)
+lib: $(LIBS) $(KIT_LIB)
 
 $(LIBS) &: $(EXTRACTED) $(wildcard cells/*.pins.toml) ivmon/characterise.py ivmon/liberty.py ivmon/spice.py
 	$(PYTHON) -m ivmon.characterise --jobs $(JOBS)
+
+# the kit cells of the block: our own tt_025C_1v28 Liberty, and the kit's ss_n40C_1v28 one pruned to them
+$(KIT_LIB): block/kit_cells.txt signoff/ivmon.toml ivmon/kitcells.py ivmon/characterise.py ivmon/liberty.py ivmon/spice.py
+	$(PYTHON) -m ivmon.kitcells characterise --jobs $(JOBS) --out $@
+
+kit: $(KIT_SS)
+
+$(KIT_SS): block/kit_cells.txt ivmon/kitcells.py
+	$(PYTHON) -m ivmon.kitcells prune $@
 
 verilog: $(BUILT_VERILOG)
 
@@ -61,7 +72,7 @@ $(BUILT_VERILOG) &: build/lib/ivmon__tt_025C_1v28.lib ivmon/verilog.py
 	$(PYTHON) -m ivmon.verilog build/lib/ivmon__tt_025C_1v28.lib --out build/verilog
 
 views: lib verilog
-	cp $(LIBS) lib/
+	cp $(LIBS) $(KIT_LIB) lib/
 	cp $(BUILT_VERILOG) verilog/
 
 # CHECKS

@@ -33,6 +33,19 @@ make test   # unit tests, the function benches, the abutment array, and signoff 
 
 `make` runs the characterisation after the extraction, with one job a core, and prints its time as the stage `characterisation`. `signoff`'s rebuilt check then compares the committed `lib/` and `verilog/` with the ones just built.
 
+### Kit cells of the block
+
+The test block uses our cells and the kit cells listed in `block/kit_cells.txt`, one name a line. Setup is timed at ss_n40C_1v28 with the kit's own Liberty, and hold at ss_n40C_1v28 and tt_025C_1v28. OpenROAD needs every cell at every corner, and the kit has no tt_025C_1v28 Liberty, so both corners are generated from the one list:
+
+| Command | Writes |
+|---|---|
+| `make kit`, or `python -m ivmon.kitcells prune OUT` | `build/kit/sky130_fd_sc_hd__ss_n40C_1v28.lib`, the kit's ss_n40C_1v28 Liberty with only the listed cells; it is a copy of a kit file and is never committed |
+| `python -m ivmon.kitcells characterise` (part of `make lib`) | `build/lib/ivmon_kit__tt_025C_1v28.lib`, which `make views` copies to `lib/` |
+
+The tt_025C_1v28 Liberty keeps the kit's cells, pins, functions, areas, pg_pins, timing groups and every table's indices, and takes its figures from the kit's SPICE subcircuits in our bench: one ngspice session a cell, one transient a table point. Each run walks the inputs one edge at a time through every side state that an arc or an input's own power needs, with the models waveform as an ideal source and the index's capacitor on the output. A listed cell that the kit lacks, a group or attribute that the generator does not write, or an output that does not follow its function stops the run. The whole list takes about 80 s and 625 transients on two cores.
+
+At tt_025C_1v28 every delay is shorter than the kit's ss_n40C_1v28 figure. Output transitions are shorter too wherever the load sets them, but where the input edge is the slower one (the kit's ss transition below the input slew) they are up to 1.4 times longer, because the transfer curve at 25 C is less steep than at -40 C.
+
 ## Tools
 
 | Tool | Used for |
@@ -53,10 +66,11 @@ Only a run of `signoff run signoff/ivmon.toml` whose last line is `SIGNOFF PASS`
 
 | Folder | Contents |
 |---|---|
-| `ivmon/` | technology, template, netlist reader, placement and its search, primitives, router, cell assembly, LEF writer, pin access, abutment array, characteriser, Liberty and Verilog writers |
+| `ivmon/` | technology, template, netlist reader, placement and its search, primitives, router, cell assembly, LEF writer, pin access, abutment array, characteriser, Liberty and Verilog writers, kit cells of the block |
 | `cells/` | `CELL.cdl` schematics, `CELL.toml` placement plans and `CELL.pins.toml` descriptions for the characteriser |
 | `lef/`, `lib/`, `verilog/` | committed views; `lef/` is copied from `build/lef` by `make lef`, `lib/` and `verilog/` by `make views` |
 | `signoff/` | `ivmon.toml`, the locked `ivmon.limits.toml`, and `pending` |
+| `block/` | `kit_cells.txt`, the kit cells that the test block may use |
 | `doc/` | the design review table (`design_review.rst`) with the runs behind it |
 | `benches/` | `function/` for the function benches of the extracted cells, `second/` for the second simulations of the Liberty, `review/` for the runs of the design review |
 | `tests/` | pytest tests, `cases/` for inputs we write, `faults/` for the planted test bugs |
