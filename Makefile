@@ -49,12 +49,17 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 # generated from its tt Liberty. `make views` copies both to lib/ and verilog/, which signoff
 # compares with the ones just built.
 LIBS := build/lib/ivmon__tt_025C_1v28.lib build/lib/ivmon__ss_n40C_1v28.lib
+KIT_LIB := build/lib/ivmon_kit__tt_025C_1v28.lib
 BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
 
-lib: $(LIBS)
+lib: $(LIBS) $(KIT_LIB)
 
 $(LIBS) &: $(EXTRACTED) $(wildcard cells/*.pins.toml) ivmon/characterise.py ivmon/liberty.py ivmon/spice.py
 	$(PYTHON) -m ivmon.characterise --jobs $(JOBS)
+
+# the block's kit cells at tt_025C_1v28, which the kit has no Liberty for
+$(KIT_LIB): block/kit_cells.txt signoff/ivmon.toml ivmon/kitcells.py ivmon/characterise.py ivmon/liberty.py ivmon/spice.py
+	$(PYTHON) -m ivmon.kitcells characterise --jobs $(JOBS) --out $@
 
 verilog: $(BUILT_VERILOG)
 
@@ -62,7 +67,7 @@ $(BUILT_VERILOG) &: build/lib/ivmon__tt_025C_1v28.lib ivmon/verilog.py
 	$(PYTHON) -m ivmon.verilog build/lib/ivmon__tt_025C_1v28.lib --out build/verilog
 
 views: lib verilog
-	cp $(LIBS) lib/
+	cp $(LIBS) $(KIT_LIB) lib/
 	cp $(BUILT_VERILOG) verilog/
 
 # BLOCK

@@ -43,6 +43,19 @@ Two faults of this OpenROAD are worked round in `block/`. pdngen takes its follo
 
 The command exits with 1 when the router names a failure, and with 2 when the log or the netlist cannot be read, when the log has no pin-access section, or when a pin-access line cannot be parsed. Note that the router checks pin access once for each class of instances with the same master, orientation and track offset and names only one instance of the class, so the count is of named instances. A missing access point (DRT-0073) is an error that stops the run. Because the flow runs pin access first in global routing, such a failure ends in `5_1_grt.log`, and `ROUTE_LOG` should then name that log.
 
+### Kit cells of the block
+
+The test block uses our cells and the kit cells listed in `block/kit_cells.txt`, one name a line. Setup is timed at ss_n40C_1v28 with the kit's own Liberty, and hold at ss_n40C_1v28 and tt_025C_1v28. OpenROAD needs every cell at every corner, and the kit has no tt_025C_1v28 Liberty, so both corners are generated from the one list:
+
+| Command | Writes |
+|---|---|
+| `python -m ivmon.kitcells prune OUT` (part of `make block`) | `build/block/platform/lib/ivmon_kit__ss_n40C_1v28.lib`, the kit's ss_n40C_1v28 Liberty with only the listed cells; it is a copy of a kit file and is never committed |
+| `python -m ivmon.kitcells characterise` (part of `make lib`) | `build/lib/ivmon_kit__tt_025C_1v28.lib`, which `make views` copies to `lib/` |
+
+The tt_025C_1v28 Liberty keeps the kit's cells, pins, functions, areas, pg_pins, timing groups and every table's indices, and takes its figures from the kit's SPICE subcircuits in our bench: one ngspice session a cell, one transient a table point. Each run walks the inputs one edge at a time through every side state that an arc or an input's own power needs, with the models waveform as an ideal source and the index's capacitor on the output. A listed cell that the kit lacks, a group or attribute that the generator does not write, or an output that does not follow its function stops the run. The whole list takes about 80 s and 625 transients on two cores.
+
+At tt_025C_1v28 every delay is shorter than the kit's ss_n40C_1v28 figure. Output transitions are shorter too wherever the load sets them, but where the input edge is the slower one (the kit's ss transition below the input slew) they are up to 1.4 times longer, because the transfer curve at 25 C is less steep than at -40 C.
+
 ## Tools
 
 | Tool | Used for |
@@ -63,10 +76,11 @@ Only a run of `signoff run signoff/ivmon.toml` whose last line is `SIGNOFF PASS`
 
 | Folder | Contents |
 |---|---|
-| `ivmon/` | technology, template, netlist reader, placement and its search, primitives, router, cell assembly, LEF writer, pin access, abutment array, characteriser, Liberty and Verilog writers, block report |
+| `ivmon/` | technology, template, netlist reader, placement and its search, primitives, router, cell assembly, LEF writer, pin access, abutment array, characteriser, Liberty and Verilog writers, kit cells of the block, block report |
 | `cells/` | `CELL.cdl` schematics, `CELL.toml` placement plans and `CELL.pins.toml` descriptions for the characteriser |
 | `lef/`, `lib/`, `verilog/` | committed views; `lef/` is copied from `build/lef` by `make lef`, `lib/` and `verilog/` by `make views` |
 | `signoff/` | `ivmon.toml`, the locked `ivmon.limits.toml`, and `pending` |
+| `block/` | the test block's RTL, flow settings and `kit_cells.txt`, the kit cells that it may use |
 | `doc/` | the design review table (`design_review.rst`) with the runs behind it |
 | `benches/` | `function/` for the function benches of the extracted cells, `second/` for the second simulations of the Liberty, `review/` for the runs of the design review |
 | `tests/` | pytest tests, `cases/` for inputs we write, `fixtures/` for files taken from tool runs, `faults/` for the planted test bugs |
