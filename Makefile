@@ -92,7 +92,7 @@ $(BLOCK_PLATFORM)/config.mk: block/kit_cells.txt $(KIT_SS_LIB) ivmon/kitcells.py
 	grep -q 'lib/ivmon_kit__ss_n40C_1v28.lib' $(BLOCK_PLATFORM)/config.mk
 
 $(BLOCK_RESULTS)/6_final.odb: $(BLOCK_PLATFORM)/config.mk $(GDS) $(wildcard block/*) lib/ivmon.sdc \
-		lib/ivmon__ss_n40C_1v28.lib $(wildcard lef/*.lef)
+		$(wildcard lib/*.lib) $(wildcard lef/*.lef)
 	rm -rf $(BLOCK_RUN)/results $(BLOCK_RUN)/logs $(BLOCK_RUN)/reports $(BLOCK_RUN)/objects
 	$(FLOW) finish
 

@@ -10,17 +10,18 @@ export SDC_FILE = $(IVMON_DIR)/lib/ivmon.sdc
 
 # CLOCK
 # lib/ivmon.sdc reads these. The high phase is edff's detection window, and the short adder
-# paths into edff's D are padded past its falling edge.
+# paths into edff's D are padded past its falling edge at both corners. Padding for a 5 ns high
+# phase that holds at tt_025C_1v28 took more buffers than the resizer may insert.
 export IVMON_CLOCK_PORT = clk
 export IVMON_CLOCK_PERIOD = 20.0
-export IVMON_CLOCK_HIGH = 5.0
+export IVMON_CLOCK_HIGH = 2.5
 export ABC_CLOCK_PERIOD_IN_PS = 20000
 # At ss_n40C_1v28 edff_1's window closes 1.42 ns after the falling edge (hold_falling of a
 # falling D, CLK 0.82 ns, D 0.33 ns) and its D to ERR rise takes 3.47 ns (D 0.33 ns, 95 fF),
-# which leaves 20 - 6.42 - 3.47 = 10.11 ns for the route from ERR and the collector's setup,
+# which leaves 20 - 3.92 - 3.47 = 12.61 ns for the route from ERR and the collector's setup,
 # which OpenSTA takes off itself. The least CLK to ERR arc there is edff_1's rise, 2.90 ns at
 # the first table point.
-export IVMON_ERR_MAX_DELAY = 13.01
+export IVMON_ERR_MAX_DELAY = 15.51
 
 # IVMON VIEWS
 IVMON_CELLS = cnff_1 edff_1 errsticky4_1 tdff_1
@@ -28,6 +29,12 @@ export ADDITIONAL_SITES = ivmon_dbl
 export ADDITIONAL_LEFS = $(IVMON_DIR)/lef/ivmon_site.lef $(foreach cell,$(IVMON_CELLS),$(IVMON_DIR)/lef/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(IVMON_CELLS),$(IVMON_DIR)/build/gds/$(cell).gds)
 export ADDITIONAL_LIBS = $(IVMON_DIR)/lib/ivmon__ss_n40C_1v28.lib
+
+# CORNERS
+# Setup is met at ss_n40C_1v28, and hold is repaired at both corners.
+export CORNERS = ss tt
+export SS_LIB_FILES = $(PLATFORM_DIR)/lib/ivmon_kit__ss_n40C_1v28.lib $(IVMON_DIR)/lib/ivmon__ss_n40C_1v28.lib
+export TT_LIB_FILES = $(IVMON_DIR)/lib/ivmon_kit__tt_025C_1v28.lib $(IVMON_DIR)/lib/ivmon__tt_025C_1v28.lib
 
 # KIT CELLS
 # The flow has no list of allowed cells, so every kit cell but those of block/kit_cells.txt
