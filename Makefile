@@ -15,7 +15,7 @@ FUNCTION_CELLS := tdff_1 cnff_1 errsticky4_1
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup gds lef extract lib verilog views block block-report abutment unit second function check test clean
+.PHONY: all setup gds lef extract lib verilog views block block-report abutment unit second timing function check test clean
 
 all: setup
 	@$(call timed,cells,$(MAKE) --no-print-directory -j$(JOBS) gds extract)
@@ -111,7 +111,12 @@ unit:
 
 # second simulations of the committed Liberty
 second:
-	$(PYTHON) -m pytest -q -s -m bench tests
+	$(PYTHON) -m pytest -q -s -m bench --ignore=tests/test_timing_rules.py tests
+
+# lib/ivmon.sdc on the routed block at each corner, with its planted violations
+timing:
+	IVMON_BLOCK_RESULTS=$(abspath $(BLOCK_RESULTS)) IVMON_BLOCK_PLATFORM=$(abspath $(BLOCK_PLATFORM)) \
+		$(PYTHON) -m pytest -q -s tests/test_timing_rules.py
 
 # a cell without a plan has no netlist yet, and the bench fails it by name
 function: $(filter $(EXTRACTED),$(FUNCTION_CELLS:%=build/extracted/%.spice))
@@ -123,6 +128,7 @@ check: gds extract verilog block
 test: gds extract verilog block
 	@$(call timed,unit tests,$(MAKE) --no-print-directory unit)
 	@$(call timed,second simulations,$(MAKE) --no-print-directory second)
+	@$(call timed,timing rules,$(MAKE) --no-print-directory timing)
 	@$(call timed,function benches,$(MAKE) --no-print-directory function)
 	@$(call timed,abutment,$(MAKE) --no-print-directory abutment)
 	@$(call timed,block report,$(MAKE) --no-print-directory block-report)

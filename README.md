@@ -43,6 +43,19 @@ Two faults of this OpenROAD are worked round in `block/`. pdngen takes its follo
 
 The command exits with 1 when the router names a failure, and with 2 when the log or the netlist cannot be read, when the log has no pin-access section, or when a pin-access line cannot be parsed. Note that the router checks pin access once for each class of instances with the same master, orientation and track offset and names only one instance of the class, so the count is of named instances. A missing access point (DRT-0073) is an error that stops the run. Because the flow runs pin access first in global routing, such a failure ends in `5_1_grt.log`, and `ROUTE_LOG` should then name that log.
 
+`make timing` times the routed block with OpenSTA (`benches/sta/rules.tcl`) from its final netlist and SPEF, the Liberty files of a corner and `lib/ivmon.sdc` with the settings of `block/config.mk`, and the clock propagated as the flow has it after CTS. `python benches/sta/rules.py --liberty KIT --liberty OURS --netlist V --spef SPEF` prints the worst slack of each rule:
+
+| Rule | Paths |
+|---|---|
+| all | every constrained path, setup (max) and hold (min) |
+| edff_shadow | into edff_1 D against the falling edge, the shadow latch's checks |
+| edff_flop | into edff_1 D against the rising edge |
+| tdff | into tdff_1 D, whose hold is the close of the pulsed latch's window |
+| d_to_err | from a detector's D through its ERR, which the false path must leave untimed |
+| err_route | from a detector's ERR to a collector's E pin, bounded by the set_max_delay |
+
+`tests/test_timing_rules.py` requires every rule to be met at ss_n40C_1v28 and tt_025C_1v28. The tt_025C_1v28 run needs `lib/ivmon_kit__tt_025C_1v28.lib`, the kit cells at that corner, and fails until it is there. The same tests plant a violation of each rule in a copy: the hold buffers in front of sum_flop_1/D and in the fan-in of mix_flop_0/D are bypassed, one ERR route is given 10 ns (`tests/cases/sta_err_route_long.tcl`), and the false path is taken out. `IVMON_BLOCK_RESULTS` and `IVMON_BLOCK_PLATFORM` point the tests at another flow run.
+
 ## Tools
 
 | Tool | Used for |
@@ -52,7 +65,7 @@ The command exits with 1 when the router names a failure, and with 2 when the lo
 | KLayout and Magic with the sky130A decks | our own abutment array (`make abutment`) |
 | ngspice 45 | the characteriser (`make lib`), the function benches of the extracted cells (`make function`) and the review benches |
 | Icarus Verilog | the tests of the generated Verilog models |
-| OpenSTA, Yosys, OpenROAD | timing benches, the test block |
+| OpenSTA, Yosys, OpenROAD | timing benches, the test block and its timing rules (`make timing`) |
 | make, patch | the build and the fault patches |
 
 The PDK is taken from `$PDK_ROOT` (sky130A) and the flow from `$FLOW_HOME`. Every Python package is the one named in `pyproject.toml` from PyPI.
