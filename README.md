@@ -56,6 +56,19 @@ The tt_025C_1v28 Liberty keeps the kit's cells, pins, functions, areas, pg_pins,
 
 At tt_025C_1v28 every delay is shorter than the kit's ss_n40C_1v28 figure. Output transitions are shorter too wherever the load sets them, but where the input edge is the slower one (the kit's ss transition below the input slew) they are up to 1.4 times longer, because the transfer curve at 25 C is less steep than at -40 C.
 
+`make timing` times the routed block with OpenSTA (`benches/sta/rules.tcl`) from its final netlist and SPEF, the Liberty files of a corner and `lib/ivmon.sdc` with the settings of `block/config.mk`, and the clock propagated as the flow has it after CTS. `python benches/sta/rules.py --liberty KIT --liberty OURS --netlist V --spef SPEF` prints the worst slack of each rule:
+
+| Rule | Paths |
+|---|---|
+| all | every constrained path, setup (max) and hold (min) |
+| edff_shadow | into edff_1 D against the falling edge, the shadow latch's checks |
+| edff_flop | into edff_1 D against the rising edge |
+| tdff | into tdff_1 D, whose hold is the close of the pulsed latch's window |
+| d_to_err | from a detector's D through its ERR, which the false path must leave untimed |
+| err_route | from a detector's ERR to a collector's E pin, bounded by the set_max_delay |
+
+`tests/test_timing_rules.py` requires every rule to be met at ss_n40C_1v28 and tt_025C_1v28. The tt_025C_1v28 run needs `lib/ivmon_kit__tt_025C_1v28.lib`, the kit cells at that corner, and fails until it is there. The same tests plant a violation of each rule in a copy: the hold buffers in front of sum_flop_1/D and in the fan-in of mix_flop_0/D are bypassed, one ERR route is given 10 ns (`tests/cases/sta_err_route_long.tcl`), and the false path is taken out. `IVMON_BLOCK_RESULTS` and `IVMON_BLOCK_PLATFORM` point the tests at another flow run.
+
 ## Tools
 
 | Tool | Used for |
@@ -65,7 +78,7 @@ At tt_025C_1v28 every delay is shorter than the kit's ss_n40C_1v28 figure. Outpu
 | KLayout and Magic with the sky130A decks | our own abutment array (`make abutment`) |
 | ngspice 45 | the characteriser (`make lib`), the function benches of the extracted cells (`make function`) and the review benches |
 | Icarus Verilog | the tests of the generated Verilog models |
-| OpenSTA, Yosys, OpenROAD | timing benches, the test block |
+| OpenSTA, Yosys, OpenROAD | timing benches, the test block and its timing rules (`make timing`) |
 | make, patch | the build and the fault patches |
 
 The PDK is taken from `$PDK_ROOT` (sky130A) and the flow from `$FLOW_HOME`. Every Python package is the one named in `pyproject.toml` from PyPI.
