@@ -62,8 +62,8 @@ Where the part that covers a row is not built yet, the cover names that part and
      - high
      - edff setup_falling and hold_falling and tdff hold_rising are searched on ERR and equal
        the window's closing edge. The block flow repairs these holds at a stated clock period.
-     - Open. The window characterisation (``library:characterise:window``) and the block's
-       hold repair (``library:block:pipe_err``).
+     - Open for the window characterisation (``library:characterise:window``). The block's
+       flow repairs these holds at a 20 ns period with a 2.5 ns high phase (see Block runs).
    * - R5. Liberty function cannot express tdff and cnff detection
      - high
      - edff keeps a CLK-enabled latch as its second state group. tdff and cnff use an ff on
@@ -113,7 +113,8 @@ Where the part that covers a row is not built yet, the cover names that part and
        logic and arcs of each drawn cell for its missing Liberty, the window rows per cell, the routed
        block's run and the abutment rows of the tool fault. A row under which nothing fails
        must be removed, so ``ivmon:goals`` and ``ivmon:faults`` of the locked list are not in
-       the project's copy. The block part is open (``library:block:pipe_err``).
+       the project's copy. The block uses the four central cells, and the cells not drawn yet
+       join it as they land (``library:block:pipe_err``).
    * - R9. Characterisation far over budget
      - high
      - ``alter`` instead of reset, time steps from the edge rate, bracketed searches of about
@@ -131,10 +132,12 @@ Where the part that covers a row is not built yet, the cover names that part and
      - The platform copy prunes the ss Liberty to one explicit list that includes the flow's
        own cells (or empties the adder map). Our characteriser writes tt for exactly that list
        with the kit's ss indices, and a test checks that both corners name the same cells.
-     - Open. The characteriser takes our cells only. The tt Liberty of the kit cells and the
-       pruned platform copy come with the block (``ivmon:routed:run``,
-       ``library:block:pipe_err``). The test that both corners name the same cells is not
-       written yet and has no row of its own in ``signoff/pending``.
+     - Covered. ``block/kit_cells.txt`` lists the kit cells that the block may use, the adder
+       map is empty and every other kit cell is a dont-use cell. ``python -m ivmon.kitcells``
+       prunes the kit's ss_n40C_1v28 Liberty to that list for the platform copy and writes
+       ``lib/ivmon_kit__tt_025C_1v28.lib`` for the same cells with the kit's indices, and
+       ``tests/test_kitcells.py`` checks that both corners name exactly the listed cells. The
+       flow loads both corners (see Block runs).
    * - F2. Characterisation over budget
      - high
      - Transients start from .ic values, and every arc that one transient shows is taken from
@@ -184,15 +187,19 @@ Where the part that covers a row is not built yet, the cover names that part and
      - edff's falling-edge checks carry ``set_multicycle_path -setup 2 -through`` the D pin
        with ``-fall_to`` the clock and the default hold, in the block's SDC and the shipped
        SDC.
-     - Open. The block's SDC and a short path that must violate hold
-       (``library:block:pipe_err``). The shipped SDC has no row of its own in
-       ``signoff/pending``. Run ``benches/review/sta/run.sh``.
+     - Covered. ``lib/ivmon.sdc``, which the block uses, carries the exception on every edff
+       D pin. ``make timing`` times the routed block with it and bypasses the hold padding in
+       front of sum_flop_1/D in a copy, which must then fail the hold at the falling edge and
+       only there (``test_edff_without_hold_padding_fails_its_falling_edge_hold``). Run
+       ``benches/review/sta/run.sh``.
    * - C2. Hold repaired at the slow corner only
      - high
      - tt_025C_1v28 is a hold corner too, with the kit cells characterised there by our
        characteriser. The SDC states a high phase that meets setup and hold at both corners.
-     - Open. The block and the kit cells' tt Liberty (``ivmon:routed:run``,
-       ``library:block:pipe_err``). Run ``benches/review/run_hold_path_ratio.sh``.
+     - Covered. The flow repairs hold at both corners, and ``make timing`` requires every rule
+       met at both (see Block runs). A 5 ns high phase could not be padded at tt_025C_1v28
+       within the resizer's buffer limit, so the block runs a 2.5 ns one. Run
+       ``benches/review/run_hold_path_ratio.sh``.
    * - C3. One window figure for both D directions
      - high
      - The window attributes are given for a rising and a falling D apart. The bench runs both
@@ -212,8 +219,13 @@ Where the part that covers a row is not built yet, the cover names that part and
      - high
      - Ordinary D to ERR paths are cut, and each ERR to collector path carries
        ``set_max_delay`` of the period less the window's closing time and the D to ERR delay.
-     - Open. The block's SDC (``library:block:pipe_err``). The shipped SDC has no row of its
-       own in ``signoff/pending``. Run ``benches/review/sta/run.sh``.
+     - Covered. ``lib/ivmon.sdc`` cuts D to ERR through every detector and bounds each ERR to
+       collector path, with the bound counted from the launching edge through the cell's CLK to
+       ERR arc, because OpenSTA takes no ERR pin as a start point. ``make timing`` checks that
+       a 10 ns ERR route fails the bound and that D to ERR is timed once the cut is taken out.
+       The bound's figures are taken from Liberty by hand in ``block/config.mk`` and the window
+       attributes do not exist yet (``library:characterise:window``). Run
+       ``benches/review/sta/run.sh``.
 
 Second review of the plan
 -------------------------
@@ -760,3 +772,46 @@ five larger drives are flops like these, so nine cells at both corners would tak
 ``signoff run signoff/ivmon.toml --only liberty,logic,arcs,rebuilt`` on that Liberty passed
 rebuilt (11 items, the Liberty among them), logic (29), liberty (52) and arcs (225). ``make
 second`` gave the figures of ``library:characterise:nldm``.
+
+Block runs
+----------
+
+``make block`` on commit 5c3386b's block settings, on two cores (``taskset -c 0,1``): pipe_err
+with four cnff_1, four edff_1, four tdff_1 and four errsticky4_1, a 20 ns clock with a 2.5 ns
+high phase and a core utilisation of 50 % (51 % effective, 1,250 um2 of cells). The flow's own
+stages took 110 s. The floorplan made nine ivmon_dbl rows over eighteen unithd rows and placed
+every double-height cell with its rails on the unithd rails, with no legalisation error. The
+resizer inserted 43 hold buffers (sky130_fd_sc_hd__buf_1), and the block holds 309 instances.
+``signoff run signoff/ivmon.toml --only routed`` then passed: DRC clean in Magic and KLayout,
+and LVS with 1,124 devices matched.
+
+OpenSTA on the final netlist and SPEF with ``lib/ivmon.sdc`` (``benches/sta/rules.py``) gave
+these worst slacks (ns).
+
+=====================  ===============  ===============
+Rule                   ss_n40C_1v28     tt_025C_1v28
+=====================  ===============  ===============
+setup, all paths       3.82             10.69
+hold, all paths        0.070            0.052
+edff falling-edge hold 3.98             0.070
+edff rising-edge hold  6.64             2.73
+tdff window hold       0.070            0.052
+ERR route bound        3.82             10.69
+=====================  ===============  ===============
+
+The worst setup path at both corners is the ERR route of input_flop_1 into input_collector,
+whose set_max_delay counts cnff_1's CLK to ERR fall. The edff's falling-edge hold binds at
+tt_025C_1v28, where the paths are fastest. With a 5 ns high phase, repaired at both corners,
+the resizer stopped at its buffer limit (RSZ-0060) after 105 hold buffers with the hold at
+sum_flop_1/D still 1.25 ns short, where the same block repaired at ss_n40C_1v28 alone had met
+hold with 25, so the high phase was halved.
+
+``make block-report`` found no pin-access failure on any of the 15 masters, and the router's
+summary gave ``#stdCellPinNoAp 0``. Our cells have two or three met1 access points on each pin
+at their worst track phase and orientation in ``ivmon.pinaccess``.
+
+Two faults of this OpenROAD needed a workaround in ``block/``. pdngen takes the followpin pitch
+from the first row, which is an ivmon_dbl row, so an unmodified run put VDD on every second
+VGND rail and failed only in the final report (PSM-0069 on VSS), with no router error. The
+flow's reference SDC defines each clock again with ``-period`` only, which moved the falling
+edge to 10 ns and showed a false edff hold violation.
