@@ -20,6 +20,7 @@ MODELS = PDK / "libs.tech" / "combined" / "sky130.lib.spice"
 KIT_SPICE = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 VDD = 1.28
 SECOND_TOLERANCE = 0.02
+SECOND_ENERGY_TOLERANCE = 0.10
 # Where the kit's ss transition is shorter than the input slew, the output follows the input
 # edge, and the gentler transfer curve at tt_025C_1v28 makes it up to 1.4 times slower than
 # ss_n40C_1v28 (with the same linear ramp in both, inv_1 at 5 ns and 0.5 fF gives 0.66 against
@@ -222,6 +223,87 @@ def test_inv_1_middle_point_agrees_with_a_second_simulation(libraries, tmp_path)
         table = timing.get_group(kind).get_array("values")[3][3]
         print(f"inv_1 {kind} at {slew:.4f} ns, {load:.5f} pF: {table:.4f} ns, second {value:.4f} ns")
         assert table == pytest.approx(value, rel=SECOND_TOLERANCE), kind
+
+
+def second_inv_1_power(run, slew, load):
+    """Supply energy of each output edge, the input's charge on its rising edge and the leakage in
+    both states of inv_1, from decks of their own. The edges are those of second_inv_1."""
+    points = tomllib.loads((ROOT / "signoff" / "ivmon.toml").read_text())["models"]["waveform"]
+    times, shares = np.array([point[0] for point in points]), np.array([point[1] for point in points])
+    times = (times - np.interp(0.5, shares, times)) * slew
+    fall_at, rise_at = 1e-9 + 3 * slew, 4e-9 + 8 * slew
+    stop = rise_at + 3 * slew + 6e-9
+    source = [(0.0, VDD)] + [(fall_at + time, VDD * (1 - share)) for time, share in zip(times, shares)] + \
+        [(rise_at + time, VDD * share) for time, share in zip(times, shares)]
+    subckt = re.search(r"^\.subckt sky130_fd_sc_hd__inv_1 .*?^\.ends", KIT_SPICE.read_text(), re.M | re.S).group(0)
+    run.mkdir(parents=True, exist_ok=True)
+    (run / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (run / "inv_1_power.sp").write_text(f"""* inv_1 energy and input charge at tt_025C_1v28
+.lib {MODELS} tt
+{subckt}
+.temp 25
+vdd vdd 0 {VDD}
+va a 0 pwl({' '.join(f'{time:.6e} {value:.6f}' for time, value in source)})
+x1 a 0 0 vdd vdd y sky130_fd_sc_hd__inv_1
+cload y 0 {load:.6e}
+.option reltol=1e-4
+.tran 0.5p {stop:.6e} 0 1p
+.meas tran supply_rise integ i(vdd) from={fall_at - 2 * slew:.6e} to={rise_at - 2 * slew:.6e}
+.meas tran supply_fall integ i(vdd) from={rise_at - 2 * slew:.6e} to={stop:.6e}
+.meas tran input_rise integ i(va) from={rise_at - 2 * slew:.6e} to={rise_at + 3 * slew:.6e}
+.end
+""")
+    result = run_tool(["ngspice", "-b", "inv_1_power.sp"], run)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    found = {name: float(value) for name, value in
+             re.findall(r"^(supply_rise|supply_fall|input_rise)\s*=\s*(\S+)", result.stdout, re.M)}
+    assert len(found) == 3, f"measurements missing from ngspice's output: {found}"
+    # the source delivers the current that flows out of its positive node
+    figures = {"rise_power": -found["supply_rise"] * VDD - 0.5 * load * VDD ** 2,
+               "fall_power": -found["supply_fall"] * VDD - 0.5 * load * VDD ** 2,
+               "rise_capacitance": -found["input_rise"] / VDD}
+
+    # leakage in both states, at the characteriser's gmin and an absolute tolerance below the currents
+    for level, when in ((1, "A"), (0, "!A")):
+        (run / f"inv_1_leak{level}.sp").write_text(f"""* inv_1 leakage at tt_025C_1v28
+.lib {MODELS} tt
+{subckt}
+.temp 25
+.option gmin=1e-18 abstol=1e-18
+vdd vdd 0 {VDD}
+va a 0 {VDD * level}
+x1 a 0 0 vdd vdd y sky130_fd_sc_hd__inv_1
+.control
+op
+print i(vdd)
+.endc
+.end
+""")
+        result = run_tool(["ngspice", "-b", f"inv_1_leak{level}.sp"], run)
+        current = re.findall(r"^i\(vdd\)\s*=\s*(\S+)", result.stdout, re.M)
+        assert result.returncode == 0 and len(current) == 1, result.stdout[-2000:] + result.stderr[-2000:]
+        figures[f"leakage {when}"] = -float(current[0]) * VDD
+    return figures
+
+
+def test_inv_1_energy_capacitance_and_leakage_agree_with_a_second_simulation(libraries, tmp_path):
+    _, tt = libraries
+    cell = tt.get_group("cell", "sky130_fd_sc_hd__inv_1")
+    [power] = cell.get_group("pin", "Y").get_groups("internal_power")
+    slew, load = power.get_group("rise_power").get_array("index_1")[0][3], \
+        power.get_group("rise_power").get_array("index_2")[0][3]
+    second = second_inv_1_power(tmp_path, slew * 1e-9, load * 1e-12)
+    table = {"rise_power": power.get_group("rise_power").get_array("values")[3][3] * 1e-12,
+             "fall_power": power.get_group("fall_power").get_array("values")[3][3] * 1e-12,
+             "rise_capacitance": float(cell.get_group("pin", "A")["rise_capacitance"]) * 1e-12}
+    for group in cell.get_groups("leakage_power"):
+        table[f"leakage {str(group['when']).strip(chr(34))}"] = float(group["value"]) * 1e-9
+    assert set(table) == set(second), f"Liberty gives {sorted(table)}, the second simulation {sorted(second)}"
+    for kind, value in second.items():
+        print(f"inv_1 {kind} at {slew:.4f} ns, {load:.5f} pF: {table[kind]:.4e}, second {value:.4e}")
+        # the fall energy is about minus half CV2, so its bound is taken on the rise's scale
+        scale = max(abs(value), abs(second["rise_power"])) if kind.endswith("power") else abs(value)
+        assert abs(table[kind] - value) <= SECOND_ENERGY_TOLERANCE * scale, kind
 
 
 # TOOLS
