@@ -19,8 +19,8 @@ What is not met yet is listed in `signoff/pending`.
 On a fresh machine, from the repository root:
 
 ```
-make        # installs the Python package, builds GDS and LEF of every cell, extracts and characterises them
-make test   # unit tests, the function benches, the abutment array, and signoff run
+make        # installs the Python package, builds, extracts and characterises every cell, and routes the test block
+make test   # unit tests, second simulations, timing rules, function benches, abutment array, block report, signoff run
 ```
 
 `.ci/run` runs the same two commands with an empty HOME and prints each stage's time and `signoff/pending`.
