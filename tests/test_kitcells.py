@@ -177,9 +177,8 @@ def test_tt_transitions_are_faster_where_the_load_sets_them(libraries):
 
 
 # SECOND SIMULATION
-def second_inv_1(run, slew, load):
-    """cell_rise, cell_fall, rise_transition and fall_transition of inv_1 from a deck of its own:
-    the models waveform of signoff/ivmon.toml at the pin, a capacitor on Y, .meas in batch mode."""
+def inv_1_edges(run, slew):
+    """A falling then a rising edge of the models waveform for A of the kit's inv_1, and a run folder."""
     points = tomllib.loads((ROOT / "signoff" / "ivmon.toml").read_text())["models"]["waveform"]
     times, shares = np.array([point[0] for point in points]), np.array([point[1] for point in points])
     times = (times - np.interp(0.5, shares, times)) * slew
@@ -189,6 +188,13 @@ def second_inv_1(run, slew, load):
     subckt = re.search(r"^\.subckt sky130_fd_sc_hd__inv_1 .*?^\.ends", KIT_SPICE.read_text(), re.M | re.S).group(0)
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    return fall_at, rise_at, source, subckt
+
+
+def second_inv_1(run, slew, load):
+    """cell_rise, cell_fall, rise_transition and fall_transition of inv_1 from a deck of its own:
+    the models waveform of signoff/ivmon.toml at the pin, a capacitor on Y, .meas in batch mode."""
+    fall_at, rise_at, source, subckt = inv_1_edges(run, slew)
     (run / "inv_1.sp").write_text(f"""* inv_1 second simulation at tt_025C_1v28
 .lib {MODELS} tt
 {subckt}
@@ -228,16 +234,8 @@ def test_inv_1_middle_point_agrees_with_a_second_simulation(libraries, tmp_path)
 def second_inv_1_power(run, slew, load):
     """Supply energy of each output edge, the input's charge on its rising edge and the leakage in
     both states of inv_1, from decks of their own. The edges are those of second_inv_1."""
-    points = tomllib.loads((ROOT / "signoff" / "ivmon.toml").read_text())["models"]["waveform"]
-    times, shares = np.array([point[0] for point in points]), np.array([point[1] for point in points])
-    times = (times - np.interp(0.5, shares, times)) * slew
-    fall_at, rise_at = 1e-9 + 3 * slew, 4e-9 + 8 * slew
+    fall_at, rise_at, source, subckt = inv_1_edges(run, slew)
     stop = rise_at + 3 * slew + 6e-9
-    source = [(0.0, VDD)] + [(fall_at + time, VDD * (1 - share)) for time, share in zip(times, shares)] + \
-        [(rise_at + time, VDD * share) for time, share in zip(times, shares)]
-    subckt = re.search(r"^\.subckt sky130_fd_sc_hd__inv_1 .*?^\.ends", KIT_SPICE.read_text(), re.M | re.S).group(0)
-    run.mkdir(parents=True, exist_ok=True)
-    (run / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (run / "inv_1_power.sp").write_text(f"""* inv_1 energy and input charge at tt_025C_1v28
 .lib {MODELS} tt
 {subckt}
