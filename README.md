@@ -31,6 +31,10 @@ make test   # unit tests, second simulations, timing rules, function benches, ab
 
 `python -m ivmon.characterise` runs one ngspice session a cell and corner, in `build/char/CORNER/CELL`. Three of the kit's sky130_fd_sc_hd__inv_2 with a capacitor on the last set the driver edge: the bare chain's slowest edge into any input is the slew index's first point, and its edge into edff_1 CLK at the middle slew point, normalised, is `[models] waveform` in `signoff/ivmon.toml`. The tables, constraints, pulse widths, capacitances and leakage are then taken as Liberty defines them, with that edge as an ideal source at each pin and a plain capacitor of the index value on each output. A chain that no longer gives the configured edge stops the run, and `build/lib/waveform.toml` holds the new one. `cells/CELL.pins.toml` describes the cell to it: its pins, the storage nets that each run starts from and their Liberty state, and for tdff and cnff the D offsets that the main flop misses and the detector takes. The slew index runs from the bare chain's edge into the heaviest input of the library to the kit's largest slew, 5 ns, and the load index from four times the charge over swing of the cell's load pin (D, or E0 for errsticky4_1) to the larger of ten times that and the kit's largest load on sky130_fd_sc_hd__dfxtp_1, both from the kit's ss_n40C_1v28 Liberty, since the kit has none at tt_025C_1v28.
 
+### Kit drivers
+
+The tables are taken with ideal sources, so `benches/second/kit_driven.py` (part of `make second`) checks edff_1's `setup_falling`, the close of its window, in a real neighbourhood. The extracted cell gets CLK through the kit's inv_1, inv_2 and buf_4 and D through inv_1, inv_1 and buf_1, each chain from an ideal 100 ps source, with 5 fF of wire on every net. Q drives input A of two xor2_1, and ERR drives E0 of an errsticky4_1 on the same CLK. The clock has a 10 ns period and a 5 ns high phase. D moves once in the high phase after an edge that stored the old level, and a bisection finds the last D that the collector still flags at the next edge, both ends run again in fresh ngspice sessions. That offset, from D's middle to CLK's falling middle at the pins, must not exceed `setup_falling` read from `lib/` at the slews measured at the pins by more than 5 % or 2 ps.
+
 `make` runs the characterisation after the extraction, with one job a core, and prints its time as the stage `characterisation`. `signoff`'s rebuilt check then compares the committed `lib/` and `verilog/` with the ones just built.
 
 ## Routed block
