@@ -8,10 +8,14 @@
 * - the delay line, whose slowness is its purpose
 * - the pfets of the XNOR, which pass c or cb with an nfet beside them
 *
-* The canary samples D through two inverters, each a minimum pfet over a 2-stack of
+* D enters through one inverter of the forward path's size, which feeds every latch, so the pin
+* loads its driver as a gate does and the transmission gates see that inverter's edge. Q is
+* driven from sb, as in the kit's flops.
+*
+* The canary samples dn through two inverters, each a minimum pfet over a 2-stack of
 * minimum nfets, so that the stack slows the pull-down about as much as the hvt pfet
 * limits the pull-up and both D directions see one slow edge of each kind. Design
-* targets from D to dd: 0.2 to 0.35 ns at tt_025C_1v28 and 0.4 to 0.7 ns at
+* targets from dn to dd: 0.2 to 0.35 ns at tt_025C_1v28 and 0.4 to 0.7 ns at
 * ss_n40C_1v28, either D direction. The canary's window, from its last capture of D
 * to the main flop's, lies before the rising CLK edge and adds the canary latch's
 * own setup, which its minimum pfets make longer for a rising D. Design targets for
@@ -27,9 +31,13 @@ MPC0 clkn CLK VPWR VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
 MNC1 clkp clkn VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
 MPC1 clkp clkn VPWR VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
 
+* INPUT
+MNI dn D VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
+MPI dn D VPWR VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
+
 * MASTER LATCH, OPEN WHILE CLK IS LOW
-MNMT D clkn m VNB nfet_01v8 w=0.42 l=0.15 m=1
-MPMT D clkp m VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
+MNMT dn clkn m VNB nfet_01v8 w=0.42 l=0.15 m=1
+MPMT dn clkp m VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
 MNMI mb m VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
 MPMI mb m VPWR VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
 MPMK pm1 mb VPWR VPB pfet_01v8_hvt w=0.42 l=0.15 m=1
@@ -48,13 +56,13 @@ MNSC s clkn ns1 VNB nfet_01v8 w=0.42 l=0.15 m=1
 MNSK ns1 sb VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
 
 * OUTPUT
-MNQ Q s VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
-MPQ Q s VPWR VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
+MNQ Q sb VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
+MPQ Q sb VPWR VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
 
-* DELAY LINE, D TO dd THROUGH TWO INVERTERS
-MNL1 db D nl1 VNB nfet_01v8 w=0.42 l=0.15 m=1
-MNL2 nl1 D VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
-MPL1 db D VPWR VPB pfet_01v8_hvt w=0.42 l=0.15 m=1
+* DELAY LINE, dn TO dd THROUGH TWO INVERTERS
+MNL1 db dn nl1 VNB nfet_01v8 w=0.42 l=0.15 m=1
+MNL2 nl1 dn VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
+MPL1 db dn VPWR VPB pfet_01v8_hvt w=0.42 l=0.15 m=1
 MNL3 dd db nl2 VNB nfet_01v8 w=0.42 l=0.15 m=1
 MNL4 nl2 db VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
 MPL2 dd db VPWR VPB pfet_01v8_hvt w=0.42 l=0.15 m=1

@@ -3,6 +3,10 @@
 * Provisional sizes: until the sizing study lands, the forward path uses a P/N
 * width ratio of about 5 (two 1.05 um pfet fingers against one 0.42 um nfet),
 * which is what 1.28 V needs, and every keeper uses minimum 0.42 um devices.
+*
+* D enters through one inverter of the forward path's size, which feeds every latch, so the pin
+* loads its driver as a gate does and the transmission gates see that inverter's edge. Q is
+* driven from sb, as in the kit's flops.
 
 .SUBCKT edff_1 CLK D VGND VNB VPB VPWR Q ERR
 *.PININFO CLK:I D:I VGND:I VNB:I VPB:I VPWR:I Q:O ERR:O
@@ -13,9 +17,13 @@ MPC0 clkn CLK VPWR VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
 MNC1 clkp clkn VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
 MPC1 clkp clkn VPWR VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
 
+* INPUT
+MNI dn D VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
+MPI dn D VPWR VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
+
 * MASTER LATCH, OPEN WHILE CLK IS LOW
-MNMT D clkn m VNB nfet_01v8 w=0.42 l=0.15 m=1
-MPMT D clkp m VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
+MNMT dn clkn m VNB nfet_01v8 w=0.42 l=0.15 m=1
+MPMT dn clkp m VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
 MNMI mb m VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
 MPMI mb m VPWR VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
 MPMK pm1 mb VPWR VPB pfet_01v8_hvt w=0.42 l=0.15 m=1
@@ -34,12 +42,12 @@ MNSC s clkn ns1 VNB nfet_01v8 w=0.42 l=0.15 m=1
 MNSK ns1 sb VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
 
 * OUTPUT
-MNQ Q s VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
-MPQ Q s VPWR VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
+MNQ Q sb VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
+MPQ Q sb VPWR VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
 
 * SHADOW LATCH, OPEN WHILE CLK IS HIGH
-MNHT D clkp h VNB nfet_01v8 w=0.42 l=0.15 m=1
-MPHT D clkn h VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
+MNHT dn clkp h VNB nfet_01v8 w=0.42 l=0.15 m=1
+MPHT dn clkn h VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
 MNHI hb h VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
 MPHI hb h VPWR VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
 MPHK ph1 hb VPWR VPB pfet_01v8_hvt w=0.42 l=0.15 m=1

@@ -13,6 +13,10 @@
 *   sampled one cycle later, and more fingers here would push the cell past 26
 *   gate columns.
 *
+* D enters through one inverter of the forward path's size, which feeds every latch, so the pin
+* loads its driver as a gate does and the transmission gates see that inverter's edge. Q is
+* driven from sb, as in the kit's flops.
+*
 * The pulsed latch is open from the pulse generator's delay after the rising CLK
 * edge until the chain (a 2-stack pull-up, then a 2-stack pull-down) has flipped
 * the NAND. Design target for the closing edge of the window, counted from the
@@ -33,9 +37,13 @@ MPC0 clkn CLK VPWR VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
 MNC1 clkp clkn VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
 MPC1 clkp clkn VPWR VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
 
+* INPUT
+MNI dn D VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
+MPI dn D VPWR VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
+
 * MASTER LATCH, OPEN WHILE CLK IS LOW
-MNMT D clkn m VNB nfet_01v8 w=0.42 l=0.15 m=1
-MPMT D clkp m VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
+MNMT dn clkn m VNB nfet_01v8 w=0.42 l=0.15 m=1
+MPMT dn clkp m VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
 MNMI mb m VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
 MPMI mb m VPWR VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
 MPMK pm1 mb VPWR VPB pfet_01v8_hvt w=0.42 l=0.15 m=1
@@ -54,8 +62,8 @@ MNSC s clkn ns1 VNB nfet_01v8 w=0.42 l=0.15 m=1
 MNSK ns1 sb VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
 
 * OUTPUT
-MNQ Q s VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
-MPQ Q s VPWR VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
+MNQ Q sb VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
+MPQ Q sb VPWR VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
 
 * PULSE GENERATOR, pb LOW FROM clkp RISING UNTIL THE CHAIN TURNS c LOW
 MPD1 pd1 clkn VPWR VPB pfet_01v8_hvt w=0.42 l=0.15 m=1
@@ -72,8 +80,8 @@ MNP p pb VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
 MPP p pb VPWR VPB pfet_01v8_hvt w=0.42 l=0.15 m=1
 
 * PULSED LATCH, OPEN WHILE p IS HIGH
-MNTT D p t VNB nfet_01v8 w=0.42 l=0.15 m=1
-MPTT D pb t VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
+MNTT dn p t VNB nfet_01v8 w=0.42 l=0.15 m=1
+MPTT dn pb t VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
 MNTI tb t VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
 MPTI tb t VPWR VPB pfet_01v8_hvt w=0.42 l=0.15 m=1
 MPTK pt1 tb VPWR VPB pfet_01v8_hvt w=0.42 l=0.15 m=1

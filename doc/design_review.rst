@@ -85,12 +85,11 @@ Where the part that covers a row is not built yet, the cover names that part and
        ``make second``) runs the extracted cells at the first table point with ideal sources
        and plain capacitors: a late D of each direction and an early one for tdff_1 and
        cnff_1, and for edff_1 a D change in the high phase (ERR falls at the next edge) and
-       one in the low phase (ERR may glitch). At tt_025C_1v28 it gives tdff_1 1.9114 ns
-       against 1.9122 ns in Liberty, cnff_1 1.8477 against 1.8503 ns and edff_1 1.5621
-       against 1.5639 ns, within the 10 % it allows
-       (``test_clk_to_err_rise_against_second_simulation``). For edff_1 both take the earlier
-       of the two ERR falls at the edge, where the slower (1.6230 ns in the second simulation)
-       stood in Liberty before.
+       one in the low phase (ERR may glitch). At tt_025C_1v28 it gives tdff_1 1.0207 ns
+       against 1.0225 ns in Liberty, cnff_1 1.3968 against 1.3984 ns and edff_1 1.2501
+       against 1.2191 ns, within the 10 % it allows
+       (``test_clk_to_err_rise_against_second_simulation``). For edff_1 both take the earliest
+       ERR fall at the edge, and Liberty's runs include the falls through the shadow alone.
    * - R6. window_halved cannot fail its row
      - high
      - The fault moves tdff_1's closing edge halfway to its opening edge in the lib/ files of
@@ -103,7 +102,7 @@ Where the part that covers a row is not built yet, the cover names that part and
      - Covered. ``ivmon.template.MAX_SITES`` is 29 and ``ivmon.place`` refuses a plan over it.
        ``tests/test_width.py`` passes 29 sites (``test_29_sites_pass``), fails 30 sites and a
        width off the 0.46 um grid (``test_bad_outline_fails``) and checks every committed cell
-       LEF (``test_cell_lef``). edff_1 is 24 sites, tdff_1 29, cnff_1 29 and errsticky4_1 27.
+       LEF (``test_cell_lef``). edff_1 is 25 sites, tdff_1 29, cnff_1 28 and errsticky4_1 27.
    * - R8. Whole-check pending rows hide central-cell failures
      - high
      - Pending rows name only the items that still fail once their part lands, and no row
@@ -123,10 +122,10 @@ Where the part that covers a row is not built yet, the cover names that part and
      - Open for the whole library. The characteriser uses ``alter``, time steps from the slot
        and searches from a bracket with a fixed count of steps, and the load copies are no
        longer simulated (F5). Each constraint search starts from the points of its table already
-       found, and errsticky4_1's E1 to E3 from E0's table. The four central cells take 986 s on
+       found, and errsticky4_1's E1 to E3 from E0's table. The four central cells take 593 s on
        2 cores (see Characterisation run), inside the 20-minute stage, so ``make`` and CI
        characterise them and ``signoff``'s rebuilt check compares ``lib/``. Five more flops at
-       the same cost would take about 33 minutes.
+       the same cost would take about 20 minutes.
    * - F1. The tt hold corner cannot load
      - high
      - The platform copy prunes the ss Liberty to one explicit list that includes the flow's
@@ -145,8 +144,8 @@ Where the part that covers a row is not built yet, the cover names that part and
        against a target of 0.34 s a transient. CI still characterises every cell.
      - Open. Each transient starts from forced storage nets and every arc that it shows is
        taken from it, and the characteriser prints transients and seconds a transient for each
-       cell and corner. The run below took 0.22 to 0.47 s a transient for the flops and 0.19 to
-       0.20 s for errsticky4_1, against 0.34 s, and the four cells fit the stage (R9).
+       cell and corner. The Characterisation run took 0.15 to 0.27 s a transient for the flops
+       and 0.12 s for errsticky4_1, against 0.34 s, and the four cells fit the stage (R9).
    * - F3. Timed detector of tdff and cnff a cycle early
      - medium
      - cnff is modelled with a second register sampling D through a transport delay, and tdff
@@ -166,9 +165,9 @@ Where the part that covers a row is not built yet, the cover names that part and
        the devices, and after each failed routing it moves a pin, widens a contact column into
        a passage for an li1 strap across the channel, or adds an empty column, in that order.
        The p fingers hang from the top of their strip with at most two contact rows, so that
-       each channel carries li1 along the cell as well as met1. cnff_1 (50 devices) routes in
-       26 columns, 29 sites, and edff_1 was re-planned from 26 to 24 sites (see F4 runs).
-       tdff_1 (48 devices) is 29 sites and errsticky4_1 (40 devices) 27.
+       each channel carries li1 along the cell as well as met1. cnff_1 (52 devices) routes in
+       23 columns with five passages, 28 sites, tdff_1 (50) in 29 sites and edff_1 (38) in 25
+       (see F4 runs). errsticky4_1 (40 devices) is 27 sites.
    * - F5. The thesis bench does not give Liberty's tables
      - high
      - Liberty's tables and checks are taken with the driver chain's normalised edge as an
@@ -226,6 +225,12 @@ Where the part that covers a row is not built yet, the cover names that part and
        The bound's figures are taken from Liberty by hand in ``block/config.mk`` and the window
        attributes do not exist yet (``library:characterise:window``). Run
        ``benches/review/sta/run.sh``.
+   * - D1. D drove transmission gates directly
+     - high
+     - D enters each flop through one inverter. setup_falling bounds the push-out of D to ERR at
+       10 %.
+     - Covered. ``benches/second/kit_driven.py`` drives the extracted edff_1 through kit cells at
+       both corners.
 
 Second review of the plan
 -------------------------
@@ -490,7 +495,7 @@ errsticky4_1, the other options at their defaults):
      - 26 columns, pin D moved, an empty column added, no plan within 29 sites
    * - tdff_1
      - 3
-     - 25 columns, 3 passages, 29 sites, routed (``cells/tdff_1.toml``)
+     - 25 columns, 3 passages, 29 sites, routed
    * - tdff_1
      - 4
      - 25 columns, an empty column added, no plan within 29 sites
@@ -551,7 +556,7 @@ that placement. Three things changed:
      - 1
      - 21
      - 8 passages, 28 sites, routed
-     - no passage, 24 sites, routed (``cells/edff_1.toml``)
+     - no passage, 24 sites, routed
    * - edff_1
      - 2
      - 22
@@ -589,7 +594,7 @@ that placement. Three things changed:
      - 5
      - 26
      - pin ERR moved, an empty column added, no plan within 29 sites
-     - no passage, 29 sites, routed at the first try (``cells/cnff_1.toml``)
+     - no passage, 29 sites, routed at the first try
    * - cnff_1
      - 6
      - 25
@@ -614,6 +619,51 @@ fingers still standing on the floor of their strip gave the same 24, 25 and 24 s
 generator cnff_1 routed for none of seeds 1 to 7, which is what the li1 along the channels
 changed.
 
+F4 runs with the input inverter
+-------------------------------
+
+D enters edff_1, tdff_1 and cnff_1 through one inverter (MNI and MPI), which adds two devices to
+each. The placement search of commit c50e2f9 was run again on these schematics. Its logs were
+not kept, so only the column count and the outcome of each seed are given, and the first line of
+each committed plan gives its whole command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 16 36
+
+   * - Cell
+     - Options
+     - Seeds
+     - Result
+   * - edff_1
+     - ``--columns 26``
+     - 2
+     - 25 sites, routed (``cells/edff_1.toml``)
+   * - tdff_1
+     - ``--columns 26``
+     - 1, 2
+     - no plan within 29 sites
+   * - tdff_1
+     - ``--columns 25``
+     - 3
+     - 26 columns, one passage, 29 sites, routed (``cells/tdff_1.toml``)
+   * - tdff_1
+     - ``--columns 25``
+     - 4 to 6
+     - no plan within 29 sites
+   * - cnff_1
+     - ``--columns 26``
+     - 1 to 3
+     - no plan within 29 sites
+   * - cnff_1
+     - ``--columns 25``
+     - 4 to 8, 10 to 12
+     - no plan within 29 sites
+   * - cnff_1
+     - ``--columns 25``
+     - 9
+     - 23 columns, five passages, 28 sites, routed (``cells/cnff_1.toml``)
+
 Bench runs
 ----------
 
@@ -624,8 +674,9 @@ characteriser's own bench at that commit with its drive and its load changed one
 These runs were made with throw-away scripts outside the repository, so only their figures
 are given here.
 
-The load copies are not a capacitor. D of edff_1 goes through a transmission gate into the
-latches, and only 47 % of the copies' charge arrives between 20 and 80 % of the output swing.
+The load copies are not a capacitor. D of edff_1 went through a transmission gate into the
+latches at that commit, and only 47 % of the copies' charge arrived between 20 and 80 % of the
+output swing.
 With the copies replaced by a plain capacitor of the index value, and nothing else changed,
 the table entries moved as follows (ps, time steps as below).
 
@@ -642,8 +693,8 @@ cnff_1 tt, CLK to Q rise delay, 247 ps, 181 fF    2610       2773         2785
 The cut-down copy of tdff_1 also held its pulsed latch open (a NAND output tied low), so its
 copies drew 77 to 90 fF against the 55 fF of the index.
 
-The chain's edge follows the state of the pin it drives. Into edff_1's D it stalls near 85 %
-while the shadow latch opens onto it, which moved D to ERR fall by up to 20 % at the fastest
+The chain's edge followed the state of the pin it drove. Into edff_1's D it stalled near 85 %
+while the shadow latch opened onto it, which moved D to ERR fall by up to 20 % at the fastest
 D slew against an ideal source of the same slew. For the constraints the effect was larger:
 edff_1's hold_falling for a rising D at ss_n40C_1v28 (CLK 1292 ps, D 334 ps) came out at
 70 to 76 ps with the chains and at 258 to 264 ps with ideal sources, the same with copies or a
@@ -664,8 +715,9 @@ before its middle, while Q crosses half the supply 1.74 ns after the edge. In th
 characteriser's bench that reference gave Q 1738 ps after the edge, a D 1 ns away 1747 ps and
 one 4.9 ns away 1751 ps, so the second simulation's push-out limit was 14 ps tighter. With its
 reference D 4 ns away it needs 277 ps for a falling D and 563 ps for a rising D, against 269 and
-555 ps in Liberty. That 8 ps stays a listed miss (``library:characterise:nldm``). Its setups now
-agree.
+555 ps in Liberty. On the Liberty of the Characterisation run, at slews of 579 ps, both holds
+agree and the setup of a falling D needs 243 ps where Liberty gives 232 ps, a listed miss
+(``library:characterise:nldm``).
 
 The table runs took their longest time step as a 25th of the slot, which left two to four
 stored points on a slow output edge. At a 250th, slews moved by up to 43 % (errsticky4_1 CLK
@@ -681,11 +733,11 @@ Three further misses came from what was counted, not from the bench:
 - The leakage of a held state took the supply current alone. A storage net held high draws
   its leakage from its forcing source, and an output high fed its load copies' leakage from
   the cell's supply. With the held nets' current counted and no load copies, every state
-  that the Characterisation run's ``signoff`` run simulates agrees within 8 % (tdff_1 with D
+  that ``signoff`` simulated on the Liberty of commit b5a5739 agreed within 8 % (tdff_1 with D
   and Q high and CLK low: 49.24 pW in Liberty against 52.52 pW, where it was 88 pW before).
   The leakage is taken at ngspice's default gmin, as ``signoff``'s check takes it, and gmin
-  carries almost all of it. In the report of the Characterisation run's ``signoff`` run, the
-  states at tt_025C_1v28 draw 38 to 60 pW at the default gmin and 0.42 to 0.63 pW at 1e-15.
+  carries almost all of it. In the report of that ``signoff`` run, the
+  states at tt_025C_1v28 drew 38 to 60 pW at the default gmin and 0.42 to 0.63 pW at 1e-15.
   The kit's sky130_fd_sc_hd__dfxtp_1 gives 0.15 pW at ss_n40C_1v28 in its Liberty, so our
   leakage figures must not be compared with the kit's.
 - An input's own energy was one mean over every side state. errsticky4_1's E1 costs 47 fJ
@@ -695,19 +747,17 @@ Three further misses came from what was counted, not from the bench:
   ``signoff`` starts it in (the canary high, ERR high) the canary slave must pull its node up
   through a minimum-size pass gate. The pulse search now takes each D level from every storage
   state that does not already hold it, and the least high pulse at the fastest CLK slew is
-  1.35 ns at tt_025C_1v28 and 3.28 ns at ss_n40C_1v28 in the Characterisation run, against
+  1.35 ns at tt_025C_1v28 and 3.28 ns at ss_n40C_1v28 in the Liberty of commit b5a5739, against
   0.56 and 1.09 ns before. This is a weakness of the canary's sizing.
 
 Characterisation run
 --------------------
 
-``taskset -c 6,7 python -m ivmon.characterise --jobs 2`` on two cores of an 8-core machine,
-with the characteriser of b5a5739. The same run with six jobs on six other cores, started at
-the same time, wrote the same two Liberty files byte for byte. For their first half both runs
-shared the machine, so the times are high. The committed Liberty comes from a six-job run of
-the next commit's characteriser, which differs only in edff_1's CLK to ERR rise (R5) and ran
-the same transients. ``s a transient`` is ngspice's time in the session over its
-transients, ``job`` the whole single-thread job.
+The committed Liberty was written by ``make lib verilog JOBS=8`` on an 8-core machine, with the
+characteriser of the change that gave D its input inverter. The same characteriser then ran
+alone on two cores (``taskset -c 6,7 python -m ivmon.characterise --jobs 2``), which gives the
+stage time that CI sees. ``s a transient`` is ngspice's time in the session over its
+transients, ``job`` the whole single-thread job of the eight-job run.
 
 .. list-table::
    :header-rows: 1
@@ -719,59 +769,58 @@ transients, ``job`` the whole single-thread job.
      - Job, s
    * - edff_1
      - tt_025C_1v28
-     - 877
-     - 0.29
-     - 267
+     - 857
+     - 0.16
+     - 145
    * - tdff_1
      - tt_025C_1v28
-     - 477
-     - 0.47
-     - 234
+     - 480
+     - 0.26
+     - 133
    * - cnff_1
      - tt_025C_1v28
-     - 485
-     - 0.34
-     - 173
+     - 458
+     - 0.21
+     - 102
    * - errsticky4_1
      - tt_025C_1v28
-     - 1057
-     - 0.19
-     - 202
+     - 1069
+     - 0.12
+     - 131
    * - edff_1
      - ss_n40C_1v28
-     - 945
-     - 0.22
-     - 217
+     - 992
+     - 0.15
+     - 158
    * - tdff_1
      - ss_n40C_1v28
-     - 502
-     - 0.45
-     - 235
+     - 495
+     - 0.27
+     - 140
    * - cnff_1
      - ss_n40C_1v28
-     - 466
-     - 0.40
-     - 198
+     - 481
+     - 0.23
+     - 115
    * - errsticky4_1
      - ss_n40C_1v28
-     - 1139
-     - 0.20
-     - 232
+     - 1165
+     - 0.12
+     - 143
 
-The run took 986 s from start to end, with 1,758 s of jobs and the bare chains and the driver
-waveform before them, against 3,620 s of jobs and about 30 minutes for the run before. The table
+The eight-job run took 168 s for 5,981 transients and the two-core run 593 s, with the same
+Liberty byte for byte. The table
 runs take 25 steps a slot at a relative tolerance of 1e-4 (see Bench runs), each constraint
 search starts from the points of its table already found, so that it takes its six steps
 without widening its bracket, errsticky4_1's E1 to E3 start from E0's table with five, the
-reference run of a check is shared by the pin's slews, and a pulse width tries the start state
-that failed last first. tdff_1's and cnff_1's table runs, with their late D events, remain the
-longest part of their jobs, and edff_1's and errsticky4_1's constraint searches of theirs. The
-five larger drives are flops like these, so nine cells at both corners would take about
-33 minutes on 2 cores, against the 20-minute stage.
+reference run of a check is shared by the pin's slews (edff's falling checks keep one for each
+D slew, since their reference is a D to ERR delay), and a pulse width tries the start state that
+failed last first.
 
 ``signoff run signoff/ivmon.toml --only liberty,logic,arcs,rebuilt`` on that Liberty passed
-rebuilt (11 items, the Liberty among them), logic (29), liberty (52) and arcs (225). ``make
-second`` gave the figures of ``library:characterise:nldm``.
+rebuilt (12 items, the Liberty among them), logic (29) and liberty (52), and arcs passed 213 of
+217 items. The four that fail are tdff_1's least low CLK pulse and cnff_1's CLK to ERR fall at
+each corner, listed in ``signoff/pending``.
 
 Block runs
 ----------

@@ -503,6 +503,7 @@ class Characteriser:
         self.leak = 0.0              # mean leakage power, taken off every energy
         self.deviation = 0.0
         self.settling = []           # CLK to output delay and twice its slew at the least load, by slew point
+        self.detecting = []          # edff's D to ERR delay and twice its slew at the least load, by slew point
 
     def variables(self):
         names = set()
@@ -654,17 +655,26 @@ class Characteriser:
         data = cell.data[0]
         state = {variable: 0 for variable in self.variables()}
         levels = {**self.defaults, data: 1}
-        if family in ("tdff", "cnff"):
+        if family == "tdff":
             # the run starts with the detector set and Q low, so the first edge clears ERR
             # through the detector while Q stands, as after a power-up or a D that came back
             state = {variable: int(variable != "IQ") for variable in self.variables()}
             levels[data] = 0
+        if family == "cnff":
+            # The run starts with the canary set, Q low and D high, so the first edge clears ERR
+            # through Q while the canary stands, as after a power-up. The late D's clear it
+            # through the canary.
+            state = {variable: int(variable != "IQ") for variable in self.variables()}
         sequence = Sequence(cell, state, levels, slot)
-        if family in ("tdff", "cnff"):
+        if family == "tdff":
             sequence.step(clock, 1, "capture").step(clock, 0, "clock").step(data, 1, "data")
         if family in ("edff",):
+            # Each level is also stored with the shadow alone holding the other, from a D that came
+            # back in the low phase, so ERR falls through the shadow while Q stands.
             (sequence.step(clock, 1, "capture").step(data, 0, "data").step(data, 1, "data").step(data, 0, "data")
+             .step(clock, 0, "clock").step(data, 1, "data").step(clock, 1, "capture").step(data, 0, "data")
              .step(clock, 0, "clock").step(clock, 1, "capture").step(data, 1, "data").step(data, 0, "data")
+             .step(data, 1, "data").step(clock, 0, "clock").step(data, 0, "data").step(clock, 1, "capture")
              .step(data, 1, "data").step(clock, 0, "clock").step(clock, 1, "capture").step(clock, 0, "clock"))
         elif family in ("tdff", "cnff"):
             late = cell.late.get(self.corner)
@@ -801,6 +811,9 @@ class Characteriser:
         reduced = self.reduce(arcs, slews, loads)
         self.settling = [max(table["delay"][i][0] + 2 * table["slew"][i][0] for (pin, _, _), table in reduced.items()
                              if pin == cell.clock and not np.isnan(table["delay"][i][0])) for i in range(len(slews))]
+        if cell.family == "edff":
+            self.detecting = [max(table["delay"][i][0] + 2 * table["slew"][i][0] for (pin, output, _), table
+                                  in reduced.items() if pin in cell.data and output == "ERR") for i in range(len(slews))]
         return reduced, pin_power
 
     def indexed(self):
@@ -950,7 +963,14 @@ class Characteriser:
             levels[pin] = level if preset else old
             expect = level if before else old
         high = abs(offset) + 2.5 * slew + 2.5 * self.slews[clock_index] + 1.5e-9
+        if falling:
+            # a crossed D must have reached ERR through the shadow before the constrained change
+            high += self.detecting[pin_index]
         lead = 2.5 * slew + 1.5e-9 + max(0.0, -offset)
+        if cell.family == "cnff":
+            # the canary's window lies before the edge, about twice its late offset wide, and the
+            # preset must come before it
+            lead += 2 * self.late_span()
         edge = span + (high if falling else lead if preset else 0)
         sequence = Sequence(cell, state, levels, settle, start=edge)
         if falling:
@@ -974,6 +994,8 @@ class Characteriser:
         clock_time = middle_of(waves, clock.lower(), not falling, edge - 2 * slew - 0.1e-9)
         pin_time = middle_of(waves, pin.lower(), level == 1, edge - abs(offset) - 2 * slew - 0.1e-9)
         measured = clock_time - pin_time if before else pin_time - clock_time
+        # the reference is a D to ERR delay of the uncrossed run
+        reference = None if crossed else reference
         return self.judge(waves, kind, watch, expect, clock_time, pin_time, stop, reference), measured
 
     def judge(self, waves, kind, watch, expect, clock_time, pin_time, stop, reference):
@@ -986,9 +1008,13 @@ class Characteriser:
         if end_level != expect:
             return False, None
         if kind.endswith("falling"):
-            # the shadow latch is open until the edge, so ERR may move before it
-            return start_level == expect and excursion(waves, node, pin_time, stop, expect) <= QUIET \
-                or start_level != expect, None
+            # The shadow latch is open until the edge, so ERR may move before it. A shadow that closes
+            # on a D still moving regenerates slowly at ss_n40C_1v28, for several ns, so ERR must
+            # follow D within the push-out of its reference, as Q follows CLK for the rising checks.
+            if start_level == expect:
+                return excursion(waves, node, pin_time, stop, expect) <= QUIET, None
+            delay = middle_of(waves, node, expect == 1, pin_time - 1e-12) - pin_time
+            return reference is None or delay <= (1 + PUSH_OUT) * reference, delay
         delay = None
         if start_level != expect:
             delay = middle_of(waves, node, expect == 1, clock_time - 1e-12) - clock_time
@@ -999,9 +1025,8 @@ class Characteriser:
         elif excursion(waves, node, clock_time, stop, expect) > QUIET:
             return False, None
         # ERR of tdff and cnff must not be set, judged where the collector samples it: it may glitch
-        # while Q and the detector change at the edge. A pulse judges cnff's ERR in pulse_trial, and
-        # tdff's pulsed latch does not open on a 5 ns CLK edge, so its least pulse width is judged on
-        # Q alone.
+        # while Q and the detector change at the edge. A pulse judges the detector's ERR in
+        # pulse_trial.
         quiet_outputs = ["ERR"] if cell.family in ("cnff", "tdff") and not kind.startswith("pulse") else []
         if kind.endswith("rising") and watch != "ERR":
             for output in quiet_outputs:
@@ -1015,6 +1040,9 @@ class Characteriser:
         every step went one way; a bracket that does not hold the change is widened, twice at most."""
         # the pin's slew does not move the output once its edge lies far from the clock's
         key = (kind, pin, level, clock_index)
+        if kind.endswith("falling"):
+            # the falling checks' reference is a D to ERR delay, which the pin's slew sets
+            key += (pin_index,)
         if key not in self.references:
             # A change after the edge that comes before the output has settled moves it, and a slow
             # pin is still moving well past its middle, so the reference lies at least the table's
@@ -1076,10 +1104,10 @@ class Characteriser:
         return result
 
     # PULSE WIDTHS
-    def pulse_trial(self, high, width, index, reference=None, level=1, state=None):
+    def pulse_trial(self, high, width, index, reference=None, level=1, state=None, quiet_err=False):
         """A CLK pulse of `width`, high or low, through which the cell must still take a D (E0 for
         the collector) of `level` into every flop that `state` (by default the other level) holds,
-        Q with no more than the push-out."""
+        Q with no more than the push-out, and with `quiet_err` leave ERR low."""
         cell = self.cell
         clock, data = cell.clock, cell.data[0]
         slew = self.slews[index]
@@ -1093,10 +1121,13 @@ class Characteriser:
             sequence.step(clock, 0, "end", offset=width, advance=False)
             edge = start
         else:
+            # tdff's D comes after its pulsed latch has closed, so that only the edge after the pulse
+            # can give the latch D
+            after = 4 * self.late_span() if cell.family == "tdff" else 0.0
             sequence.step(clock, 1, "open", advance=False)
-            sequence.step(data, level, "data", offset=width / 2 + 2 * slew + 0.5e-9, advance=False)
-            sequence.step(clock, 0, "close", offset=width + 4 * slew + 1e-9, advance=False)
-            edge = start + 2 * width + 4 * slew + 1e-9
+            sequence.step(data, level, "data", offset=width / 2 + 2 * slew + 0.5e-9 + after, advance=False)
+            sequence.step(clock, 0, "close", offset=width + 4 * slew + 1e-9 + after, advance=False)
+            edge = start + 2 * width + 4 * slew + 1e-9 + after
             sequence.step(clock, 1, "edge", offset=edge - start, advance=False)
         sequence.time = edge + width + settle
         indices = {pin: index if pin == clock else 0 for pin in cell.inputs}
@@ -1104,8 +1135,8 @@ class Characteriser:
                                     drive=self.ramps(indices))
         clock_time = [middle_of(waves, clock.lower(), True, edge - 2 * slew - 0.1e-9)][0]
         works = self.judge(waves, "pulse_rising", cell.outputs[0], level, clock_time, clock_time, stop, reference)
-        if works[0] and cell.family == "cnff":
-            # the flop and the canary both hold D now, so ERR ends low and stands if it was low
+        if works[0] and (cell.family == "cnff" or quiet_err):
+            # the flop and the detector both hold D now, so ERR ends low and stands if it was low
             works = self.judge(waves, "pulse_rising", "ERR", 0, clock_time, clock_time, stop, None)[0], works[1]
         return works
 
@@ -1127,9 +1158,15 @@ class Characteriser:
             for index in CHECK_POINTS:
                 slew = self.slews[index]
                 wide = 2 * guess + 2 * slew + 2e-9
+                # tdff's pulse generator must re-arm within a low pulse and its pulsed latch take D,
+                # which ERR shows wherever a wide pulse leaves it low; a slow CLK edge does not open
+                # the pulsed latch, and there Q alone is judged
+                quiet_err = self.cell.family == "tdff" and all(
+                    self.pulse_trial(high, wide, index, level=level, state=state, quiet_err=True)[0]
+                    for level, state in runs)
                 references = []
                 for level, state in runs:
-                    works = self.pulse_trial(high, wide, index, level=level, state=state)
+                    works = self.pulse_trial(high, wide, index, level=level, state=state, quiet_err=quiet_err)
                     if not works[0]:
                         raise Failure(self.where(f"CLK {name} pulse of {wide * 1e12:.0f} ps does not work"))
                     references.append(works[1])
@@ -1140,7 +1177,7 @@ class Characteriser:
                     # the start that failed last is tried first
                     for position, number in enumerate(order):
                         (level, state), reference = runs[number], references[number]
-                        if not self.pulse_trial(high, value, index, reference, level, state)[0]:
+                        if not self.pulse_trial(high, value, index, reference, level, state, quiet_err)[0]:
                             order.insert(0, order.pop(position))
                             return False
                     return True

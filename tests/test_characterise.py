@@ -190,6 +190,35 @@ def test_edff_clk_to_err_rise_takes_an_earlier_glitch():
     assert result[("CLK", "ERR", "rise")]["delay"][0][0] == pytest.approx(1.50e-9)
 
 
+# EDFF SHADOW CLOSE
+def err_waves(delay, start=0.0, end=1.0):
+    """ERR from `start` to `end` of VDD, its middle `delay` after D's middle at 1 ns."""
+    time = np.linspace(0.0, 10e-9, 10001)
+    share = np.clip((time - 1e-9 - delay) / 0.2e-9 + 0.5, 0, 1)
+    return {"time": time, "err": VDD * (start + (end - start) * share)}
+
+
+@pytest.mark.parametrize("delay, works", [(2.19e-9, True), (2.21e-9, False)])
+def test_err_of_a_setup_falling_may_follow_d_within_the_push_out(delay, works):
+    # reference 2 ns, so 2.2 ns is the limit
+    verdict, measured = Characteriser.judge(EdffStub(), err_waves(delay), "setup_falling", "ERR", 1, 5e-9, 1e-9,
+                                            9.9e-9, 2e-9)
+    assert verdict == works and measured == pytest.approx(delay, abs=2e-12)
+
+
+@pytest.mark.parametrize("start, end", [(0.0, 1.0), (1.0, 0.0)])
+def test_err_of_a_setup_falling_without_reference_only_has_to_arrive(start, end):
+    verdict, _ = Characteriser.judge(EdffStub(), err_waves(6e-9, start, end), "setup_falling", "ERR", int(end),
+                                     5e-9, 1e-9, 9.9e-9, None)
+    assert verdict
+
+
+def test_err_of_a_setup_falling_that_never_arrives_fails():
+    verdict, _ = Characteriser.judge(EdffStub(), err_waves(20e-9), "setup_falling", "ERR", 1, 5e-9, 1e-9, 9.9e-9,
+                                     2e-9)
+    assert not verdict
+
+
 # DRIVER WAVEFORM
 EDGE = [[-0.25, 0.0], [0.0, 0.2], [0.45, 0.5], [1.0, 0.8], [2.0, 1.0]]
 

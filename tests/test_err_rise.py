@@ -54,7 +54,7 @@ def test_agreement_just_inside_and_past_the_tolerance():
 # INPUTS
 def test_point_is_the_first_of_the_table():
     point = read_point(LIBERTY, "tdff_1")
-    assert 0.1e-9 < point.slew < 0.2e-9 and 20e-15 < point.load < 100e-15 and 0.5e-9 < point.delay < 5e-9
+    assert 0.05e-9 < point.slew < 0.2e-9 and 5e-15 < point.load < 100e-15 and 0.5e-9 < point.delay < 5e-9
 
 
 def test_missing_garbled_or_unknown_liberty_fails(tmp_path):

@@ -323,32 +323,32 @@ class CanaryBench:
 
 @pytest.mark.parametrize("rising", [True, False])
 def test_canary_window_of_a_model(rising):
-    bench = CanaryBench(-310e-12, 35e-12)
+    bench = CanaryBench(-910e-12, -225e-12)
     canary, main, inside, before, undecided = cnff_1.window(bench, cnff_1.SETTINGS[CORNER], rising)
-    assert canary == pytest.approx(-310e-12, abs=1140e-12 / 2 ** 8)
-    assert main == pytest.approx(35e-12, abs=360e-12 / 2 ** 8)
+    assert canary == pytest.approx(-910e-12, abs=1100e-12 / 2 ** 8)
+    assert main == pytest.approx(-225e-12, abs=800e-12 / 2 ** 8)
     assert before < canary < inside <= main
     assert bench.fresh == 2 and undecided == []
 
 
 def test_canary_catching_after_the_main_flop_fails():
     with pytest.raises(Failure, match="canary edge: .*ERR high while Q kept its value"):
-        cnff_1.window(CanaryBench(-20e-12, -100e-12), cnff_1.SETTINGS[CORNER], True)
+        cnff_1.window(CanaryBench(-460e-12, -540e-12), cnff_1.SETTINGS[CORNER], True)
 
 
 def test_main_flop_missing_in_the_canary_bracket_fails():
-    with pytest.raises(Failure, match="canary edge: .*the main flop missed D moved -60.0 ps"):
-        cnff_1.window(CanaryBench(-500e-12, -100e-12), cnff_1.SETTINGS[CORNER], True)
+    with pytest.raises(Failure, match="canary edge: .*the main flop missed D moved -500.0 ps"):
+        cnff_1.window(CanaryBench(-940e-12, -540e-12), cnff_1.SETTINGS[CORNER], True)
 
 
 def test_canary_edge_outside_its_bracket_fails():
     with pytest.raises(Failure, match="canary edge: the edge is outside the bracket"):
-        cnff_1.window(CanaryBench(-1300e-12, 35e-12), cnff_1.SETTINGS[CORNER], True)
+        cnff_1.window(CanaryBench(-1700e-12, 35e-12), cnff_1.SETTINGS[CORNER], True)
 
 
 def test_err_without_a_change_of_q_fails():
     with pytest.raises(Failure, match="ERR high while Q kept its value"):
-        cnff_1.window(CanaryBench(-310e-12, 35e-12, err_alone=True), cnff_1.SETTINGS[CORNER], False)
+        cnff_1.window(CanaryBench(-910e-12, -225e-12, err_alone=True), cnff_1.SETTINGS[CORNER], False)
 
 
 def test_undecided_fresh_canary_run_fails():

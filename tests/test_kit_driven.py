@@ -173,9 +173,6 @@ def test_missing_netlist_or_wrong_ports_fail(tmp_path, monkeypatch):
 
 # BENCH
 @pytest.mark.bench
-@pytest.mark.xfail(strict=True, reason="listed miss (library:defect:d_pin_driver_edge): D drives the master's and the "
-                   "shadow's transmission gates directly, and behind a kit buffer the shadow needs D earlier than "
-                   "setup_falling states")
 @pytest.mark.parametrize("corner", ["tt_025C_1v28", "ss_n40C_1v28"])
 @pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
 def test_edff_1_shadow_close_with_kit_drivers_against_setup_falling(corner, rising, tmp_path):

@@ -41,14 +41,14 @@ module cnff_1 (
     assign Q = q_value;
     assign ERR = err_value;
 
-    // delays at input slew 0.82293 ns and load 0.180556 pF, checks at slews 0.82293 ns (CLK) and 0.82293 ns (D), from ivmon__tt_025C_1v28.lib
+    // delays at input slew 0.578998 ns and load 0.039534 pF, checks at slews 0.578998 ns (CLK) and 0.578998 ns (D), from ivmon__tt_025C_1v28.lib
     specify
-        (posedge CLK => (Q : D)) = (3.1140, 3.0348);
-        (posedge CLK => (ERR : D)) = (3.3916, 5.1188);
+        (posedge CLK => (Q : D)) = (1.6633, 1.7389);
+        (posedge CLK => (ERR : D)) = (1.9835, 3.7684);
 
-        $width(posedge CLK, 1.4479);
-        $width(negedge CLK, 1.3470);
-        $setuphold(posedge CLK, D, 0.8001, 0.6581);
+        $width(posedge CLK, 1.3747);
+        $width(negedge CLK, 1.0614);
+        $setuphold(posedge CLK, D, 0.9937, 0.0638);
     endspecify
 
 endmodule

@@ -35,16 +35,16 @@ module edff_1 (
     assign Q = q_value;
     assign ERR = err_value;
 
-    // delays at input slew 0.82293 ns and load 0.140174 pF, checks at slews 0.82293 ns (CLK) and 0.82293 ns (D), from ivmon__tt_025C_1v28.lib
+    // delays at input slew 0.578998 ns and load 0.039465 pF, checks at slews 0.578998 ns (CLK) and 0.578998 ns (D), from ivmon__tt_025C_1v28.lib
     specify
-        (posedge CLK => (Q : D)) = (2.6559, 2.5817);
-        (posedge CLK => (ERR : D)) = (2.8231, 2.8797);
-        (D => ERR) = (2.4144, 2.4074);
+        (posedge CLK => (Q : D)) = (1.6575, 1.6962);
+        (posedge CLK => (ERR : D)) = (1.8162, 1.8597);
+        (D => ERR) = (1.6713, 1.7427);
 
-        $width(posedge CLK, 1.1801);
-        $width(negedge CLK, 1.2536);
-        $setuphold(posedge CLK, D, 0.2871, 0.5552);
-        $setuphold(negedge CLK, D, 0.3137, 0.2906);
+        $width(posedge CLK, 0.9432);
+        $width(negedge CLK, 0.9960);
+        $setuphold(posedge CLK, D, 0.4182, -0.0086);
+        $setuphold(negedge CLK, D, 0.5806, 0.0236);
     endspecify
 
 endmodule

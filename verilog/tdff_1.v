@@ -41,14 +41,14 @@ module tdff_1 (
     assign Q = q_value;
     assign ERR = err_value;
 
-    // delays at input slew 0.82293 ns and load 0.173812 pF, checks at slews 0.82293 ns (CLK) and 0.82293 ns (D), from ivmon__tt_025C_1v28.lib
+    // delays at input slew 0.578998 ns and load 0.040158 pF, checks at slews 0.578998 ns (CLK) and 0.578998 ns (D), from ivmon__tt_025C_1v28.lib
     specify
-        (posedge CLK => (Q : D)) = (2.9310, 2.8955);
-        (posedge CLK => (ERR : D)) = (3.4112, 4.7373);
+        (posedge CLK => (Q : D)) = (1.5720, 1.6733);
+        (posedge CLK => (ERR : D)) = (1.6377, 2.3638);
 
-        $width(posedge CLK, 1.2170);
-        $width(negedge CLK, 1.2945);
-        $setuphold(posedge CLK, D, 0.3066, 2.0380);
+        $width(posedge CLK, 0.9370);
+        $width(negedge CLK, 1.0135);
+        $setuphold(posedge CLK, D, 0.4235, 1.8641);
     endspecify
 
 endmodule

@@ -23,7 +23,7 @@ CELL = "edff_1"
 PROCESS, TEMPERATURE, VDD = "tt", 25, 1.28
 CHECKS = ("setup_rising", "hold_rising")
 LEAKAGE_STATE = {"CLK": 0, "D": 0, "Q": 0, "ERR": 0}
-STORAGE = {"s": VDD, "h": 0.0}  # slave and shadow latch in that state, Q = !s
+STORAGE = {"s": 0.0, "h": VDD}  # slave and shadow latch in that state, Q = s, h = !D
 ERR_LOAD = 2e-15
 
 # A reference D must not move before Q has settled. At CLK and D slews of 0.82 ns Q crosses
@@ -53,7 +53,7 @@ class SecondFailure(Exception):
 # LIBERTY
 @dataclass
 class Figures:
-    clock_slew: float           # s, middle of the 3x3 constraint tables
+    clock_slew: float           # s, middle of the constraint tables
     data_slew: float
     energy_slew: float          # s, middle of the 7x7 energy table
     load: float                 # F, its middle load

@@ -6,9 +6,9 @@ Every cell is generated in Python with gdstk from a CDL schematic and a placemen
 
 | Cell | Function | Sites | State |
 |---|---|---|---|
-| edff_1 | master-slave flop with a shadow latch that is open while CLK is high, ERR = Q xor shadow | 24 | drawn, passes drc, lvs, pex, lef and original; characterised at tt_025C_1v28 and ss_n40C_1v28 (`lib/`) |
+| edff_1 | master-slave flop with a shadow latch that is open while CLK is high, ERR = Q xor shadow | 25 | drawn, passes drc, lvs, pex, lef and original; characterised at tt_025C_1v28 and ss_n40C_1v28 (`lib/`) |
 | tdff_1 | master-slave flop with a pulsed latch that is open for a fixed time after the rising CLK edge, ERR = Q xor pulsed latch | 29 | drawn, passes drc, lvs, pex, lef and original; characterised at tt_025C_1v28 and ss_n40C_1v28 (`lib/`) |
-| cnff_1 | master-slave flop with a canary flop that takes D through a delay line, ERR = Q xor canary | 29 | drawn, passes drc, lvs, pex, lef and original; characterised at tt_025C_1v28 and ss_n40C_1v28 (`lib/`) |
+| cnff_1 | master-slave flop with a canary flop that takes D through a delay line, ERR = Q xor canary | 28 | drawn, passes drc, lvs, pex, lef and original; characterised at tt_025C_1v28 and ss_n40C_1v28 (`lib/`) |
 | errsticky4_1 | sticky OR: ERR takes ERR or E0 to E3 at each rising CLK edge, RESET_B low clears it | 27 | drawn, passes drc, lvs, pex, lef and original; characterised at tt_025C_1v28 and ss_n40C_1v28 (`lib/`) |
 | edff_2, edff_4, edff_4h, tdff_2, cnff_2 | larger drives | | planned |
 
@@ -29,7 +29,7 @@ make test   # unit tests, second simulations, timing rules, function benches, ab
 
 `make lib` characterises every cell of `signoff/ivmon.toml` at tt_025C_1v28 and ss_n40C_1v28 on the extracted netlists and writes `build/lib/ivmon__CORNER.lib`, and `make verilog` writes the Verilog models in `build/verilog` from the tt_025C_1v28 Liberty. `make views` copies both to `lib/` and `verilog/`. Both are generated files: edit the characteriser or the cell, never the views.
 
-`python -m ivmon.characterise` runs one ngspice session a cell and corner, in `build/char/CORNER/CELL`. Three of the kit's sky130_fd_sc_hd__inv_2 with a capacitor on the last set the driver edge: the bare chain's slowest edge into any input is the slew index's first point, and its edge into edff_1 CLK at the middle slew point, normalised, is `[models] waveform` in `signoff/ivmon.toml`. The tables, constraints, pulse widths, capacitances and leakage are then taken as Liberty defines them, with that edge as an ideal source at each pin and a plain capacitor of the index value on each output. A chain that no longer gives the configured edge stops the run, and `build/lib/waveform.toml` holds the new one. `cells/CELL.pins.toml` describes the cell to it: its pins, the storage nets that each run starts from and their Liberty state, and for tdff and cnff the D offsets that the main flop misses and the detector takes. The slew index runs from the bare chain's edge into the heaviest input of the library to the kit's largest slew, 5 ns, and the load index from four times the charge over swing of the cell's load pin (D, or E0 for errsticky4_1) to the larger of ten times that and the kit's largest load on sky130_fd_sc_hd__dfxtp_1, both from the kit's ss_n40C_1v28 Liberty, since the kit has none at tt_025C_1v28.
+`python -m ivmon.characterise` runs one ngspice session a cell and corner, in `build/char/CORNER/CELL`. Three of the kit's sky130_fd_sc_hd__inv_2 with a capacitor on the last set the driver edge: the bare chain's slowest edge into any input is the slew index's first point, and its edge into edff_1 CLK at the middle slew point, normalised, is `[models] waveform` in `signoff/ivmon.toml`. The tables, constraints, pulse widths, capacitances and leakage are then taken as Liberty defines them, with that edge as an ideal source at each pin and a plain capacitor of the index value on each output. A setup or hold of the main flop is the offset at which CLK to Q is pushed out by 10 %. edff's `setup_falling`, the close of its window, is the last D change after which ERR still follows D within 10 % of its delay from a D far before the falling edge, because a shadow latch that closes on a moving D takes several ns to resolve at ss_n40C_1v28. A chain that no longer gives the configured edge stops the run, and `build/lib/waveform.toml` holds the new one. `cells/CELL.pins.toml` describes the cell to it: its pins, the storage nets that each run starts from and their Liberty state, and for tdff and cnff the D offsets that the main flop misses and the detector takes. The slew index runs from the bare chain's edge into the heaviest input of the library to the kit's largest slew, 5 ns, and the load index from four times the charge over swing of the cell's load pin (D, or E0 for errsticky4_1) to the larger of ten times that and the kit's largest load on sky130_fd_sc_hd__dfxtp_1, both from the kit's ss_n40C_1v28 Liberty, since the kit has none at tt_025C_1v28.
 
 ### Kit drivers
 
