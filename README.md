@@ -1,6 +1,6 @@
 # Ivmon
 
-Ivmon is a standard-cell library of error-detecting flip-flops for SKY130. The cells sit in double-height sky130_fd_sc_hd rows (site `ivmon_dbl`, 0.46 by 5.44 um) next to the kit's own cells, and are sized for a 1.28 V supply. Each flop raises `ERR` when its `D` input changes too late, so a low-voltage SoC can run Razor-style timing monitors in dense blocks.
+Ivmon is a standard-cell library of error-detecting flip-flops for SKY130. The cells sit in double-height sky130_fd_sc_hd rows (site `ivmon_dbl`, 0.46 by 5.44 um) next to the kit's own cells, and are sized for a 1.28 V supply. 1.28 V is the lowest supply at the cells, and the library is characterised and verified at that supply alone, with no tolerance below it. Each flop raises `ERR` when its `D` input changes too late, so a low-voltage SoC can run Razor-style timing monitors in dense blocks.
 
 Every cell is generated in Python with gdstk from a CDL schematic and a placement plan, extracted by Magic, and signed off with `signoff`.
 
