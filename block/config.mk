@@ -50,6 +50,9 @@ export CORE_UTILIZATION = 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
+# the resizer's hold repair estimates the routes, and the routed SPEF came out 32 ps short of
+# tdff's hold at ss_n40C_1v28, so it pads with a margin
+export HOLD_SLACK_MARGIN = 0.1
 export PWR_NETS_VOLTAGES = VDD 1.28
 
 # FLOW WORKAROUNDS
