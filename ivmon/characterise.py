@@ -1107,7 +1107,8 @@ class Characteriser:
     def pulse_trial(self, high, width, index, reference=None, level=1, state=None, quiet_err=False):
         """A CLK pulse of `width`, high or low, through which the cell must still take a D (E0 for
         the collector) of `level` into every flop that `state` (by default the other level) holds,
-        Q with no more than the push-out, and with `quiet_err` leave ERR low."""
+        Q with no more than the push-out, and with `quiet_err` leave ERR low. Returns whether it
+        works, Q's delay, and for a detector whether ERR was left low (None where Q failed)."""
         cell = self.cell
         clock, data = cell.clock, cell.data[0]
         slew = self.slews[index]
@@ -1134,11 +1135,15 @@ class Characteriser:
         waves, stop = self.simulate(sequence, self.loads[0], max(2e-12, sequence.time / TRIAL_DIVISION),
                                     drive=self.ramps(indices))
         clock_time = [middle_of(waves, clock.lower(), True, edge - 2 * slew - 0.1e-9)][0]
-        works = self.judge(waves, "pulse_rising", cell.outputs[0], level, clock_time, clock_time, stop, reference)
-        if works[0] and (cell.family == "cnff" or quiet_err):
+        works, delay = self.judge(waves, "pulse_rising", cell.outputs[0], level, clock_time, clock_time, stop,
+                                  reference)
+        quiet = None
+        if works and cell.family in ("cnff", "tdff"):
             # the flop and the detector both hold D now, so ERR ends low and stands if it was low
-            works = self.judge(waves, "pulse_rising", "ERR", 0, clock_time, clock_time, stop, None)[0], works[1]
-        return works
+            quiet = self.judge(waves, "pulse_rising", "ERR", 0, clock_time, clock_time, stop, None)[0]
+        if cell.family == "cnff" or quiet_err:
+            works = works and bool(quiet)
+        return works, delay, quiet
 
     def pulse_widths(self):
         """Least high and low CLK pulse at three slew points, through which a flop takes either level."""
@@ -1161,15 +1166,11 @@ class Characteriser:
                 # tdff's pulse generator must re-arm within a low pulse and its pulsed latch take D,
                 # which ERR shows wherever a wide pulse leaves it low; a slow CLK edge does not open
                 # the pulsed latch, and there Q alone is judged
-                quiet_err = self.cell.family == "tdff" and all(
-                    self.pulse_trial(high, wide, index, level=level, state=state, quiet_err=True)[0]
-                    for level, state in runs)
-                references = []
-                for level, state in runs:
-                    works = self.pulse_trial(high, wide, index, level=level, state=state, quiet_err=quiet_err)
-                    if not works[0]:
-                        raise Failure(self.where(f"CLK {name} pulse of {wide * 1e12:.0f} ps does not work"))
-                    references.append(works[1])
+                trials = [self.pulse_trial(high, wide, index, level=level, state=state) for level, state in runs]
+                quiet_err = self.cell.family == "tdff" and all(quiet for _, _, quiet in trials)
+                if not all(works for works, _, _ in trials):
+                    raise Failure(self.where(f"CLK {name} pulse of {wide * 1e12:.0f} ps does not work"))
+                references = [delay for _, delay, _ in trials]
 
                 order = list(range(len(runs)))
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from edff_1_tt import REPO
 from kit_driven import PERIOD, SAMPLE_AFTER, Bench, clock_edges, level, slew
-from ivmon.characterise import CORNERS
+from ivmon.characterise import CORNERS, bisect
 from ivmon.spice import Failure, crossing, sample
 
 RUN = REPO / "build" / "second" / "sampling_sweep"
@@ -68,16 +68,11 @@ def sweep_trial(bench, rising, before_rise, fresh=False):
 
 def last_taken(trial, steps=SEARCH_STEPS, bracket=SEARCH_BRACKET):
     """Source time of the last D that Q takes, by bisection; an undecided Q counts as not taken."""
-    taken_at, missed_at = bracket
-    if trial(taken_at).taken != 1 or trial(missed_at).taken == 1:
-        raise Failure(f"Q's sampling point is outside the bracket {taken_at * 1e9:+.1f} to "
-                      f"{missed_at * 1e9:+.1f} ns before the edge")
-    for _ in range(steps):
-        middle = (taken_at + missed_at) / 2
-        if trial(middle).taken == 1:
-            taken_at = middle
-        else:
-            missed_at = middle
+    try:
+        taken_at, _ = bisect(lambda before_rise: trial(before_rise).taken == 1, *bracket, steps)
+    except Failure as error:
+        raise Failure(f"Q's sampling point is outside the bracket {bracket[0] * 1e9:+.1f} to "
+                      f"{bracket[1] * 1e9:+.1f} ns before the edge ({error})") from None
     return taken_at
 
 
