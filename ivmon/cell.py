@@ -160,7 +160,7 @@ def draw(placement):
             layout.add(rect)
     for channel_y in sorted({p.channel for p in placement.pieces}):
         y0, y1 = T.NPC_Y if channel_y == "lower" else (T.HEIGHT - T.NPC_Y[1], T.HEIGHT - T.NPC_Y[0])
-        layout.add(Rect("npc", 0, y0, width, y1))
+        layout.add(Rect("npc", T.NPC_EDGE_KEEP, y0, width - T.NPC_EDGE_KEEP, y1))
 
     # DIFFUSION CONTACTS
     positions = _net_positions(placement)

@@ -44,9 +44,11 @@ POLY_CONTACT_Y = 935
 NSDM_Y = (-190, 1015)
 PSDM_BOTTOM = 1355
 HVTP_BOTTOM = 1250
-# NPC reaches up to the kit cells' band (0.975 to 1.345) so that the union at a
-# junction with a kit cell is never narrower than npc.1 allows.
+# NPC reaches up to the kit cells' band (0.975 to 1.345). It stops a full npc.2 space
+# short of each side edge, because a kit cell takes its own npc to its edge in other
+# shapes (conb_1 narrows above 0.72) and a union at the junction could leave a notch.
 NPC_Y = (750, 1345)
+NPC_EDGE_KEEP = 270
 
 # ROUTER GRID
 GRID_X = 120
