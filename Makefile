@@ -116,7 +116,7 @@ unit:
 
 # second simulations of the committed Liberty
 second:
-	$(PYTHON) -m pytest -q -s -m bench --ignore=tests/test_timing_rules.py tests
+	IVMON_JOBS=$(JOBS) $(PYTHON) -m pytest -q -s -m bench --ignore=tests/test_timing_rules.py tests
 
 # lib/ivmon.sdc on the routed block at each corner, with its planted violations
 timing:

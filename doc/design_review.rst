@@ -231,11 +231,11 @@ Where the part that covers a row is not built yet, the cover names that part and
        10 %.
      - Covered. ``benches/second/kit_driven.py`` drives the extracted edff_1 through kit cells at
        both corners.
-   * - D2. A late D at ss_n40C_1v28 neither taken nor flagged
+   * - D2. A D at the sampling point neither taken nor flagged
      - high
-     - D's input inverter (D1) gives the master a full-swing edge. The keepers are unchanged.
-     - Covered. ``benches/second/sampling_sweep.py`` sweeps tdff_1 in 10 ps steps at
-       ss_n40C_1v28.
+     - Not mended yet.
+     - Open. ``make second``'s 0.5 ps sweep finds it at ss_n40C_1v28 for a falling D
+       (``library:defect:master_regeneration``).
 
 Second review of the plan
 -------------------------

@@ -1,5 +1,7 @@
 import argparse
+import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,8 +11,14 @@ from ivmon.characterise import CORNERS, bisect
 from ivmon.spice import Failure, crossing, sample
 
 RUN = REPO / "build" / "second" / "sampling_sweep"
-STEP = 10e-12                   # between trials, at the D source
-LEAD, TRAIL = 50e-12, 200e-12   # the sweep, before and after the last D that Q takes
+# Trials at the D source, around the last D that Q takes: STEP apart from FINE before it to FINE
+# after it, and for the cells and corners of WIDE also COARSE_STEP apart beyond that, from LEAD
+# before it to TRAIL after it (the span where tdff_1 once missed a late D at ss_n40C_1v28).
+STEP, FINE = 0.5e-12, 12e-12
+COARSE_STEP, LEAD, TRAIL = 10e-12, 50e-12, 200e-12
+WIDE = {("tdff_1", "ss_n40C_1v28")}
+CELLS = ("edff_1", "tdff_1", "cnff_1")
+CASES = tuple((cell, corner, rising) for cell in CELLS for corner in sorted(CORNERS) for rising in (True, False))
 SEARCH_BRACKET = (3e-9, -1e-9)  # D source edge before the rising clock source edge: taken, missed
 SEARCH_STEPS = 11
 Q_BEFORE = 0.2e-9               # Q is read this long before the next rising edge
@@ -76,21 +84,47 @@ def last_taken(trial, steps=SEARCH_STEPS, bracket=SEARCH_BRACKET):
     return taken_at
 
 
-def sweep(trial, centre, step=STEP, lead=LEAD, trail=TRAIL):
-    """Trials from `lead` before `centre` to `trail` after it, `step` apart, by count."""
-    count = int(round((lead + trail) / step))
-    return [trial(centre + lead - index * step) for index in range(count + 1)]
+def sweep(trial, centre, step=STEP, fine=FINE, coarse_step=COARSE_STEP, lead=LEAD, trail=TRAIL):
+    """Trials from `lead` before `centre` to `trail` after it, `step` apart within `fine` of it and
+    `coarse_step` apart beyond, by count, earliest D first."""
+    count = int(round(2 * fine / step))
+    points = [centre + fine - index * step for index in range(count + 1)]
+    before = [centre + fine + index * coarse_step for index in range(1, int(round((lead - fine) / coarse_step)) + 1)]
+    after = [centre - fine - index * coarse_step for index in range(1, int(round((trail - fine) / coarse_step)) + 1)]
+    return [trial(point) for point in sorted(before, reverse=True) + points + after]
 
 
 def run_sweep(cell, corner, rising, run=RUN):
     family(cell)
-    bench = Bench(cell, corner, Path(run) / f"{cell}_{corner}_{'rise' if rising else 'fall'}")
+    bench = Bench(cell, corner, Path(run) / case_name(cell, corner, rising))
     try:
         def trial(before_rise):
             return sweep_trial(bench, rising, before_rise)
-        return sweep(trial, last_taken(trial))
+        if (cell, corner) in WIDE:
+            return sweep(trial, last_taken(trial))
+        return sweep(trial, last_taken(trial), lead=FINE, trail=FINE)
     finally:
         bench.close()
+
+
+def case_name(cell, corner, rising):
+    return f"{cell}_{corner}_{'rise' if rising else 'fall'}"
+
+
+def run_case(case, run=RUN):
+    """One case in its own run folder: (outcomes, None), or (None, the reason it could not run)."""
+    try:
+        return run_sweep(*case, run), None
+    except Failure as error:
+        return None, str(error)
+
+
+def run_cases(cases, run=RUN, jobs=1):
+    """Every case, `jobs` at a time, one ngspice each; a dict from case to run_case's answer."""
+    cases = list(cases)
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(cases)))) as pool:
+        futures = {case: pool.submit(run_case, case, run) for case in cases}
+        return {case: future.result() for case, future in futures.items()}
 
 
 def report(cell, corner, rising, outcomes):
@@ -105,21 +139,21 @@ def report(cell, corner, rising, outcomes):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="D swept across the main flop's sampling point with kit drivers")
-    parser.add_argument("--cell", action="append")
+    parser.add_argument("--cell", action="append", choices=CELLS)
     parser.add_argument("--corner", choices=sorted(CORNERS), action="append")
     parser.add_argument("--run-dir", type=Path, default=RUN)
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
     args = parser.parse_args(argv)
+    cases = [case for case in CASES if case[0] in (args.cell or CELLS) and case[1] in (args.corner or CORNERS)]
     status = 0
-    for cell in args.cell or ["tdff_1"]:
-        for corner in args.corner or ["ss_n40C_1v28"]:
-            for rising in (True, False):
-                try:
-                    text, failed = report(cell, corner, rising, run_sweep(cell, corner, rising, args.run_dir))
-                except Failure as error:
-                    print(f"{cell} {corner}: {error}", file=sys.stderr)
-                    return 2
-                print(text, flush=True)
-                status |= bool(failed)
+    for (cell, corner, rising), (outcomes, error) in run_cases(cases, args.run_dir, args.jobs).items():
+        if error is not None:
+            print(f"{case_name(cell, corner, rising)}: {error}", file=sys.stderr)
+            status = 2
+            continue
+        text, failed = report(cell, corner, rising, outcomes)
+        print(text, flush=True)
+        status = status or int(bool(failed))
     return status
 
 
