@@ -16,12 +16,12 @@ export IVMON_CLOCK_PORT = clk
 export IVMON_CLOCK_PERIOD = 20.0
 export IVMON_CLOCK_HIGH = 2.5
 export ABC_CLOCK_PERIOD_IN_PS = 20000
-# At ss_n40C_1v28 edff_1's window closes 0.65 ns after the falling edge (hold_falling of a
-# rising D, CLK 0.82 ns, D 0.33 ns) and its D to ERR rise takes 4.37 ns (D 0.33 ns, 95 fF),
-# which leaves 20 - 3.15 - 4.37 = 12.48 ns for the route from ERR and the collector's setup,
-# which OpenSTA takes off itself. The least CLK to ERR arc there is tdff_1's rise, 2.18 ns at
+# At ss_n40C_1v28 edff_1's window closes 0.78 ns after the falling edge (hold_falling of a
+# rising D, CLK 0.82 ns, D 0.33 ns) and its D to ERR rise takes 4.36 ns (D 0.33 ns, 95 fF),
+# which leaves 20 - 3.28 - 4.36 = 12.36 ns for the route from ERR and the collector's setup,
+# which OpenSTA takes off itself. The least CLK to ERR arc there is tdff_1's rise, 2.66 ns at
 # the first table point.
-export IVMON_ERR_MAX_DELAY = 14.67
+export IVMON_ERR_MAX_DELAY = 15.02
 
 # IVMON VIEWS
 IVMON_CELLS = cnff_1 edff_1 errsticky4_1 tdff_1

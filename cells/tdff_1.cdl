@@ -51,9 +51,16 @@ MPMC m clkn pm1 VPB pfet_01v8_hvt w=0.42 l=0.15 m=1
 MNMC m clkp nm1 VNB nfet_01v8 w=0.42 l=0.15 m=1
 MNMK nm1 mb VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
 
+* SLAVE INPUT: the slave takes !m from an inverter of its own, so that the open slave's
+* old level loads this inverter and not mb while the closed master resolves
+* MPMO is 1.0 um, so that its single finger hangs from the top of its strip and its gate
+* clears the poly of the p finger above it in its column
+MNMO mo m VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
+MPMO mo m VPWR VPB pfet_01v8_hvt w=1.0 l=0.15 m=1
+
 * SLAVE LATCH, OPEN WHILE CLK IS HIGH
-MNST mb clkp s VNB nfet_01v8 w=0.42 l=0.15 m=1
-MPST mb clkn s VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
+MNST mo clkp s VNB nfet_01v8 w=0.42 l=0.15 m=1
+MPST mo clkn s VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
 MNSI sb s VGND VNB nfet_01v8 w=0.42 l=0.15 m=1
 MPSI sb s VPWR VPB pfet_01v8_hvt w=1.05 l=0.15 m=2
 MPSK ps1 sb VPWR VPB pfet_01v8_hvt w=0.42 l=0.15 m=1

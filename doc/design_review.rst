@@ -102,7 +102,7 @@ Where the part that covers a row is not built yet, the cover names that part and
      - Covered. ``ivmon.template.MAX_SITES`` is 29 and ``ivmon.place`` refuses a plan over it.
        ``tests/test_width.py`` passes 29 sites (``test_29_sites_pass``), fails 30 sites and a
        width off the 0.46 um grid (``test_bad_outline_fails``) and checks every committed cell
-       LEF (``test_cell_lef``). edff_1 is 25 sites, tdff_1 29, cnff_1 28 and errsticky4_1 27.
+       LEF (``test_cell_lef``). edff_1 is 28 sites, tdff_1 28, cnff_1 28 and errsticky4_1 27.
    * - R8. Whole-check pending rows hide central-cell failures
      - high
      - Pending rows name only the items that still fail once their part lands, and no row
@@ -122,9 +122,10 @@ Where the part that covers a row is not built yet, the cover names that part and
      - Open for the whole library. The characteriser uses ``alter``, time steps from the slot
        and searches from a bracket with a fixed count of steps, and the load copies are no
        longer simulated (F5). Each constraint search starts from the points of its table already
-       found, and errsticky4_1's E1 to E3 from E0's table. The four central cells take 593 s on
-       2 cores (see Characterisation run), inside the 20-minute stage, so ``make`` and CI
-       characterise them and ``signoff``'s rebuilt check compares ``lib/``. Five more flops at
+       found, and errsticky4_1's E1 to E3 from E0's table. The four central cells took 593 s on
+       2 cores before the slave's inverter (see Characterisation run), inside the 20-minute
+       stage, so ``make`` and CI characterise them and ``signoff``'s rebuilt check compares
+       ``lib/``. Five more flops at
        the same cost would take about 20 minutes.
    * - F1. The tt hold corner cannot load
      - high
@@ -166,7 +167,7 @@ Where the part that covers a row is not built yet, the cover names that part and
        a passage for an li1 strap across the channel, or adds an empty column, in that order.
        The p fingers hang from the top of their strip with at most two contact rows, so that
        each channel carries li1 along the cell as well as met1. cnff_1 (52 devices) routes in
-       23 columns with five passages, 28 sites, tdff_1 (50) in 29 sites and edff_1 (38) in 25
+       23 columns with five passages, 28 sites, tdff_1 (52) in 28 sites and edff_1 (40) in 28
        (see F4 runs). errsticky4_1 (40 devices) is 27 sites.
    * - F5. The thesis bench does not give Liberty's tables
      - high
@@ -233,8 +234,8 @@ Where the part that covers a row is not built yet, the cover names that part and
        both corners.
    * - D2. A D at the sampling point neither taken nor flagged
      - high
-     - Not mended yet.
-     - Open. ``make second``'s 0.5 ps sweep finds it at ss_n40C_1v28 for a falling D
+     - The slave reads m through its own inverter, in edff_1 and tdff_1.
+     - Open. cnff_1 does not fit it yet, and edff_1 leaves the collector undecided once
        (``library:defect:master_regeneration``).
 
 Second review of the plan
@@ -643,7 +644,7 @@ each committed plan gives its whole command.
    * - edff_1
      - ``--columns 26``
      - 2
-     - 25 sites, routed (``cells/edff_1.toml``)
+     - 25 sites, routed
    * - tdff_1
      - ``--columns 26``
      - 1, 2
@@ -651,7 +652,7 @@ each committed plan gives its whole command.
    * - tdff_1
      - ``--columns 25``
      - 3
-     - 26 columns, one passage, 29 sites, routed (``cells/tdff_1.toml``)
+     - 26 columns, one passage, 29 sites, routed
    * - tdff_1
      - ``--columns 25``
      - 4 to 6
@@ -668,6 +669,73 @@ each committed plan gives its whole command.
      - ``--columns 25``
      - 9
      - 23 columns, five passages, 28 sites, routed (``cells/cnff_1.toml``)
+
+F4 runs with the slave's inverter
+---------------------------------
+
+The slave of edff_1 and tdff_1 takes the master's level from an inverter of its own (MNMO and
+MPMO, row D2), which adds two devices to each. The placement search of commit 5d481cd was run
+on these schematics, and on cnff_1's with the same inverter, with ``--capacity 3 --restarts 1 --spread 4 --pin-moves 3
+--passages 8`` and the other options below, up to twelve at a time on an 8-core machine, so
+their times are not given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 16 36
+
+   * - Cell
+     - Options
+     - Seeds
+     - Result
+   * - edff_1
+     - ``--columns 26 --iterations 1000000``
+     - 2
+     - 25 columns, no passage, 28 sites, routed (``cells/edff_1.toml``)
+   * - tdff_1
+     - ``--columns 25 --iterations 2000000``
+     - 1, 3 to 6, 15
+     - no plan within 29 sites
+   * - tdff_1
+     - ``--columns 26 --iterations 2000000``
+     - 8
+     - no plan within 29 sites
+   * - tdff_1
+     - ``--columns 25 --iterations 2000000``
+     - 11
+     - 25 columns, no passage, 28 sites, routed (``cells/tdff_1.toml``)
+   * - tdff_1
+     - ``--columns 24``, ``25`` or ``26``, ``--iterations 2000000``
+     - 7, 12 to 14
+     - stopped once seed 11 had routed
+   * - cnff_1
+     - ``--columns 25 --iterations 2000000``
+     - 1, 2, 9, 11, 13, 15 to 17, 19, 21 to 23
+     - no plan within 29 sites
+   * - cnff_1
+     - ``--columns 26 --iterations 2000000``
+     - 12, 18, 24
+     - no plan within 29 sites
+   * - cnff_1
+     - ``--columns 24 --iterations 2000000``
+     - 14, 20
+     - no plan within 29 sites
+   * - cnff_1
+     - ``--columns 24`` and ``26``, ``--iterations 2000000 --passages 12 --spread 6
+       --pin-moves 5``
+     - 33, 34
+     - no plan within 29 sites
+   * - cnff_1
+     - ``--columns 25``, as seeds 33 and 34
+     - 31, 32
+     - ended without a plan when the schematic was put back under them
+
+No seed of cnff_1 routed, so cnff_1 keeps the schematic and plan without the inverter.
+The search places a pfet of one finger in one half of a column, as it places a keeper, and
+the generator stands a finger wider than 1.0 um on the floor of its strip, so that its gate
+reaches 0.05 um further towards the middle rail. In tdff_1's plan a 1.05 um MPMO sat under
+the p finger of another gate, and ``signoff``'s drc check failed poly.2 and li.3 between
+them, so tdff_1's MPMO is 1.0 um and hangs from the top of its strip. edff_1's plan does not
+route with a 1.0 um MPMO, and its 1.05 um MPMO has no p finger above it, so it stays.
 
 Bench runs
 ----------
@@ -720,9 +788,8 @@ before its middle, while Q crosses half the supply 1.74 ns after the edge. In th
 characteriser's bench that reference gave Q 1738 ps after the edge, a D 1 ns away 1747 ps and
 one 4.9 ns away 1751 ps, so the second simulation's push-out limit was 14 ps tighter. With its
 reference D 4 ns away it needs 277 ps for a falling D and 563 ps for a rising D, against 269 and
-555 ps in Liberty. On the Liberty of the Characterisation run, at slews of 579 ps, both holds
-agree and the setup of a falling D needs 243 ps where Liberty gives 232 ps, a listed miss
-(``library:characterise:nldm``).
+555 ps in Liberty. On the Liberty of the Characterisation run, at slews of 579 ps, both setups and both holds
+agree with the characteriser (a falling D's setup 324 ps in both).
 
 The table runs took their longest time step as a 25th of the slot, which left two to four
 stored points on a slow output edge. At a 250th, slews moved by up to 43 % (errsticky4_1 CLK
@@ -759,10 +826,10 @@ Characterisation run
 --------------------
 
 The committed Liberty was written by ``make lib verilog JOBS=8`` on an 8-core machine, with the
-characteriser of the change that gave D its input inverter. The same characteriser then ran
-alone on two cores (``taskset -c 6,7 python -m ivmon.characterise --jobs 2``), which gives the
-stage time that CI sees. ``s a transient`` is ngspice's time in the session over its
-transients, ``job`` the whole single-thread job of the eight-job run.
+characteriser of the change that gave the slave its own inverter (row D2), while ``make
+second``'s sampling sweep ran four jobs beside it, so the times are longer than the machine
+gives alone. ``s a transient`` is ngspice's time in the session over its transients, ``job`` the
+whole single-thread job of the eight-job run.
 
 .. list-table::
    :header-rows: 1
@@ -774,58 +841,62 @@ transients, ``job`` the whole single-thread job of the eight-job run.
      - Job, s
    * - edff_1
      - tt_025C_1v28
-     - 857
-     - 0.16
-     - 145
+     - 859
+     - 0.19
+     - 173
    * - tdff_1
      - tt_025C_1v28
-     - 480
-     - 0.26
-     - 133
+     - 466
+     - 0.28
+     - 139
    * - cnff_1
      - tt_025C_1v28
      - 458
-     - 0.21
-     - 102
+     - 0.24
+     - 115
    * - errsticky4_1
      - tt_025C_1v28
      - 1069
-     - 0.12
-     - 131
+     - 0.13
+     - 144
    * - edff_1
      - ss_n40C_1v28
-     - 992
-     - 0.15
-     - 158
+     - 982
+     - 0.19
+     - 191
    * - tdff_1
      - ss_n40C_1v28
-     - 495
-     - 0.27
-     - 140
+     - 470
+     - 0.30
+     - 148
    * - cnff_1
      - ss_n40C_1v28
      - 481
-     - 0.23
-     - 115
+     - 0.26
+     - 133
    * - errsticky4_1
      - ss_n40C_1v28
      - 1165
      - 0.12
-     - 143
+     - 146
 
-The eight-job run took 168 s for 5,981 transients and the two-core run 593 s, with the same
-Liberty byte for byte. The table
-runs take 25 steps a slot at a relative tolerance of 1e-4 (see Bench runs), each constraint
-search starts from the points of its table already found, so that it takes its six steps
-without widening its bracket, errsticky4_1's E1 to E3 start from E0's table with five, the
-reference run of a check is shared by the pin's slews (edff's falling checks keep one for each
-D slew, since their reference is a D to ERR delay), and a pulse width tries the start state that
-failed last first.
+The run took 202 s for 5,934 transients. The characteriser alone on two cores (``taskset -c 6,7
+python -m ivmon.characterise --jobs 2``) took 593 s for 5,981 transients on the cells before
+that change, and was not run again on these. The table runs take 25 steps a slot at a relative
+tolerance of 1e-4 (see Bench runs), each constraint search starts from the points of its table
+already found, so that it takes its six steps without widening its bracket, errsticky4_1's E1
+to E3 start from E0's table with five, the reference run of a check is shared by the pin's
+slews (edff's falling checks keep one for each D slew, since their reference is a D to ERR
+delay), and a pulse width tries the start state that failed last first. An edff setup of a
+rising check must also leave ERR within half its swing of where it stood, which ``signoff``
+asks of an output that should stand.
 
 ``signoff run signoff/ivmon.toml --only liberty,logic,arcs,rebuilt`` on that Liberty passed
-rebuilt (12 items, the Liberty among them), logic (29) and liberty (52), and arcs passed 213 of
-217 items. The four that fail are tdff_1's least low CLK pulse and cnff_1's CLK to ERR fall at
-each corner, listed in ``signoff/pending``.
+rebuilt (12 items, the Liberty among them), logic (29) and liberty (52). arcs failed three
+items, all listed in ``signoff/pending``: edff_1's setup of a rising D at ss_n40C_1v28 (ERR
+moves by 51 % of its swing at 2057 ps, against 1950 ps in Liberty) and cnff_1's CLK to ERR
+fall at each corner. It also named the row of tdff_1's least low CLK pulse, under which
+nothing failed any more, and the row was removed.
 
 Block runs
 ----------

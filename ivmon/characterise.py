@@ -1033,6 +1033,15 @@ class Characteriser:
                 level = settled(waves, output.lower(), clock_time - 1e-12)
                 if level is None or settled(waves, output.lower(), stop - 1e-12) != level:
                     return False, delay
+        # edff's shadow opens at the edge and takes the D that the main flop took before it, so ERR
+        # stands through a setup: a slave that follows a slowly resolving master late lets the
+        # compare glitch, and no more than QUIET of the swing is allowed. A D after the edge (a hold)
+        # is one that the shadow flags.
+        if cell.family == "edff" and kind == "setup_rising" and watch != "ERR":
+            level = settled(waves, "err", clock_time - 1e-12)
+            if level is None or settled(waves, "err", stop - 1e-12) != level or \
+                    excursion(waves, "err", clock_time, stop, level) > QUIET:
+                return False, delay
         return True, delay
 
     def search(self, kind, pin, level, clock_index, pin_index, guess, width, steps):

@@ -219,6 +219,35 @@ def test_err_of_a_setup_falling_that_never_arrives_fails():
     assert not verdict
 
 
+# EDFF RISING CHECKS
+def rising_check_waves(glitch, err_end=0.0):
+    """Q rises 1 ns after the edge at 2 ns; ERR glitches to `glitch` of VDD 2 to 2.5 ns after it."""
+    time = np.linspace(0.0, 10e-9, 10001)
+    q = VDD * np.clip((time - 3e-9) / 0.2e-9 + 0.5, 0, 1)
+    bump = np.clip(1 - np.abs(time - 4.25e-9) / 0.25e-9, 0, 1)
+    err = VDD * (glitch * bump + err_end * (time > 6e-9))
+    return {"time": time, "q": q, "err": err}
+
+
+@pytest.mark.parametrize("glitch, works", [(0.49, True), (0.51, False)])
+def test_edff_err_may_glitch_by_half_its_swing_through_a_setup(glitch, works):
+    verdict, delay = Characteriser.judge(EdffStub(), rising_check_waves(glitch), "setup_rising", "Q", 1, 2e-9, 1e-9,
+                                         9.9e-9, None)
+    assert verdict == works and delay == pytest.approx(1e-9, abs=2e-12)
+
+
+def test_edff_err_left_high_by_a_setup_fails():
+    verdict, _ = Characteriser.judge(EdffStub(), rising_check_waves(0.0, err_end=1.0), "setup_rising", "Q", 1, 2e-9,
+                                     1e-9, 9.9e-9, None)
+    assert not verdict
+
+
+def test_edff_err_may_rise_through_a_hold_where_the_shadow_flags_the_late_d():
+    verdict, _ = Characteriser.judge(EdffStub(), rising_check_waves(0.0, err_end=1.0), "hold_rising", "Q", 1, 2e-9,
+                                     2.5e-9, 9.9e-9, None)
+    assert verdict
+
+
 # DRIVER WAVEFORM
 EDGE = [[-0.25, 0.0], [0.0, 0.2], [0.45, 0.5], [1.0, 0.8], [2.0, 1.0]]
 

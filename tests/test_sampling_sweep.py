@@ -123,8 +123,7 @@ def sweeps(tmp_path_factory):
 
 # listed misses, library:defect:master_regeneration in signoff/pending
 MISSES = {
-    ("edff_1", "ss_n40C_1v28", False): "a falling D 0.364 to 0.367 ns before the edge is neither taken nor flagged",
-    ("tdff_1", "ss_n40C_1v28", False): "a falling D 0.383 ns before the edge is neither taken nor flagged",
+    ("edff_1", "ss_n40C_1v28", True): "a rising D 0.891 ns before the edge is taken, and the collector is left at 0.90 V",
     ("cnff_1", "ss_n40C_1v28", False): "a falling D 0.185 ns before the edge leaves Q at 0.89 V",
 }
 

@@ -242,9 +242,6 @@ def test_garbled_waveform_fails(tmp_path):
 
 # SECOND SIMULATION
 @pytest.mark.bench
-@pytest.mark.xfail(strict=True, reason="listed miss (library:characterise:nldm): at CLK and D slews of 0.579 ns the "
-                   "Liberty's edff_1 setup_rising for a falling D is 0.232 ns, where the second simulation needs "
-                   "0.243 ns; the other setup, both holds, the CLK to Q rise energy and the leakage agree")
 def test_edff_1_tt_against_second_simulation(capsys):
     for path, writer in ((LIBERTY, "make views"), (NETLIST, "make")):
         if not path.is_file():

@@ -41,10 +41,10 @@ module cnff_1 (
     assign Q = q_value;
     assign ERR = err_value;
 
-    // delays at input slew 0.578998 ns and load 0.039534 pF, checks at slews 0.578998 ns (CLK) and 0.578998 ns (D), from ivmon__tt_025C_1v28.lib
+    // delays at input slew 0.578998 ns and load 0.039556 pF, checks at slews 0.578998 ns (CLK) and 0.578998 ns (D), from ivmon__tt_025C_1v28.lib
     specify
-        (posedge CLK => (Q : D)) = (1.6633, 1.7389);
-        (posedge CLK => (ERR : D)) = (1.9835, 3.7684);
+        (posedge CLK => (Q : D)) = (1.6634, 1.7397);
+        (posedge CLK => (ERR : D)) = (1.9844, 3.7695);
 
         $width(posedge CLK, 1.3747);
         $width(negedge CLK, 1.0614);

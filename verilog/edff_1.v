@@ -35,16 +35,16 @@ module edff_1 (
     assign Q = q_value;
     assign ERR = err_value;
 
-    // delays at input slew 0.578998 ns and load 0.039465 pF, checks at slews 0.578998 ns (CLK) and 0.578998 ns (D), from ivmon__tt_025C_1v28.lib
+    // delays at input slew 0.578998 ns and load 0.046802 pF, checks at slews 0.578998 ns (CLK) and 0.578998 ns (D), from ivmon__tt_025C_1v28.lib
     specify
-        (posedge CLK => (Q : D)) = (1.6575, 1.6962);
-        (posedge CLK => (ERR : D)) = (1.8162, 1.8597);
-        (D => ERR) = (1.6713, 1.7427);
+        (posedge CLK => (Q : D)) = (2.1082, 1.8574);
+        (posedge CLK => (ERR : D)) = (1.9513, 2.2551);
+        (D => ERR) = (1.7507, 1.8429);
 
-        $width(posedge CLK, 0.9432);
-        $width(negedge CLK, 0.9960);
-        $setuphold(posedge CLK, D, 0.4182, -0.0086);
-        $setuphold(negedge CLK, D, 0.5806, 0.0236);
+        $width(posedge CLK, 1.0256);
+        $width(negedge CLK, 1.0499);
+        $setuphold(posedge CLK, D, 0.5772, -0.0431);
+        $setuphold(negedge CLK, D, 0.5742, 0.0683);
     endspecify
 
 endmodule

@@ -31,17 +31,17 @@ module errsticky4_1 (
     assign err_value = sticky_state;
     assign ERR = err_value;
 
-    // delays at input slew 0.578998 ns and load 0.024233 pF, checks at slews 0.578998 ns (CLK) and 0.578998 ns (E0, E1, E2, E3, RESET_B), from ivmon__tt_025C_1v28.lib
+    // delays at input slew 0.578998 ns and load 0.02424 pF, checks at slews 0.578998 ns (CLK) and 0.578998 ns (E0, E1, E2, E3, RESET_B), from ivmon__tt_025C_1v28.lib
     specify
-        (posedge CLK => (ERR : {E0, E1, E2, E3})) = (1.5748, 1.5748);
-        (RESET_B => ERR) = (1.0284, 1.0284);
+        (posedge CLK => (ERR : {E0, E1, E2, E3})) = (1.5751, 1.5751);
+        (RESET_B => ERR) = (1.0292, 1.0292);
 
         $width(posedge CLK, 0.8547);
         $width(negedge CLK, 0.9339);
-        $setuphold(posedge CLK, E0, 1.8323, -0.3114);
-        $setuphold(posedge CLK, E1, 1.8488, -0.3059);
-        $setuphold(posedge CLK, E2, 1.7884, -0.3114);
-        $setuphold(posedge CLK, E3, 1.7554, -0.3004);
+        $setuphold(posedge CLK, E0, 1.8323, -0.3050);
+        $setuphold(posedge CLK, E1, 1.8488, -0.3050);
+        $setuphold(posedge CLK, E2, 1.7884, -0.3050);
+        $setuphold(posedge CLK, E3, 1.7554, -0.2995);
         $recrem(posedge RESET_B, posedge CLK, -0.2200, 0.3677);
     endspecify
 

@@ -41,14 +41,14 @@ module tdff_1 (
     assign Q = q_value;
     assign ERR = err_value;
 
-    // delays at input slew 0.578998 ns and load 0.040158 pF, checks at slews 0.578998 ns (CLK) and 0.578998 ns (D), from ivmon__tt_025C_1v28.lib
+    // delays at input slew 0.578998 ns and load 0.040091 pF, checks at slews 0.578998 ns (CLK) and 0.578998 ns (D), from ivmon__tt_025C_1v28.lib
     specify
-        (posedge CLK => (Q : D)) = (1.5720, 1.6733);
-        (posedge CLK => (ERR : D)) = (1.6377, 2.3638);
+        (posedge CLK => (Q : D)) = (1.6884, 1.6737);
+        (posedge CLK => (ERR : D)) = (2.4094, 3.1113);
 
-        $width(posedge CLK, 0.9370);
-        $width(negedge CLK, 1.0135);
-        $setuphold(posedge CLK, D, 0.4235, 1.8641);
+        $width(posedge CLK, 0.9858);
+        $width(negedge CLK, 1.0571);
+        $setuphold(posedge CLK, D, 0.5381, 1.7505);
     endspecify
 
 endmodule

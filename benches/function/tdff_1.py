@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from flop_bench import MAX_STEP, OUTPUTS, PINS, PORTS, PROBES, START, STEP, clock, one_change, sequence  # noqa: F401
 from function_bench import Failure, bisect, confirm
 
-CLOSING_STEPS, OPENING_STEPS = 8, 7
+CLOSING_STEPS, OPENING_STEPS = 8, 8
 
 
 @dataclass
@@ -19,8 +19,8 @@ class Setting:
 # The late changes lie 300 ps after the edge because the main flop still takes a rising D 150 ps
 # after an edge at which Q changes, at both corners (EARLY below shows it on every run).
 SETTINGS = {
-    "tt_025C_1v28": Setting(5e-9, 300e-12, (300e-12, 2300e-12), (250e-12, -250e-12)),
-    "ss_n40C_1v28": Setting(10e-9, 300e-12, (300e-12, 4300e-12), (450e-12, -450e-12)),
+    "tt_025C_1v28": Setting(5e-9, 300e-12, (300e-12, 2300e-12), (250e-12, -1000e-12)),
+    "ss_n40C_1v28": Setting(10e-9, 300e-12, (300e-12, 4300e-12), (450e-12, -1600e-12)),
 }
 EARLY = 150e-12
 
