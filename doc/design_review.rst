@@ -122,10 +122,9 @@ Where the part that covers a row is not built yet, the cover names that part and
      - Open for the whole library. The characteriser uses ``alter``, time steps from the slot
        and searches from a bracket with a fixed count of steps, and the load copies are no
        longer simulated (F5). Each constraint search starts from the points of its table already
-       found, and errsticky4_1's E1 to E3 from E0's table. The four central cells took 593 s on
-       2 cores before the slave's inverter (see Characterisation run), inside the 20-minute
-       stage, so ``make`` and CI characterise them and ``signoff``'s rebuilt check compares
-       ``lib/``. Five more flops at
+       found, and errsticky4_1's E1 to E3 from E0's table. The four central cells take 514 s on
+       2 cores (see Characterisation run), inside the 20-minute stage, so ``make`` and CI
+       characterise them and ``signoff``'s rebuilt check compares ``lib/``. Five more flops at
        the same cost would take about 20 minutes.
    * - F1. The tt hold corner cannot load
      - high
@@ -880,9 +879,9 @@ whole single-thread job of the eight-job run.
      - 0.12
      - 146
 
-The run took 202 s for 5,934 transients. The characteriser alone on two cores (``taskset -c 6,7
-python -m ivmon.characterise --jobs 2``) took 593 s for 5,981 transients on the cells before
-that change, and was not run again on these. The table runs take 25 steps a slot at a relative
+The run took 202 s for 5,934 transients. The same characteriser on two cores (``taskset -c 2,3
+python -m ivmon.characterise --jobs 2``, while ``make second JOBS=2`` ran on two other cores)
+took 514 s and wrote the same Liberty byte for byte. The table runs take 25 steps a slot at a relative
 tolerance of 1e-4 (see Bench runs), each constraint search starts from the points of its table
 already found, so that it takes its six steps without widening its bracket, errsticky4_1's E1
 to E3 start from E0's table with five, the reference run of a check is shared by the pin's
