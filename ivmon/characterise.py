@@ -1024,23 +1024,25 @@ class Characteriser:
                 return False, delay
         elif excursion(waves, node, clock_time, stop, expect) > QUIET:
             return False, None
-        # ERR of tdff and cnff must not be set, judged where the collector samples it: it may glitch
-        # while Q and the detector change at the edge. A pulse judges the detector's ERR in
-        # pulse_trial.
-        quiet_outputs = ["ERR"] if cell.family in ("cnff", "tdff") and not kind.startswith("pulse") else []
+        # Outputs that must stand through a rising check, each with the share of its swing that it
+        # may move by on the way (None: judged only at its end). ERR of tdff and cnff must not be
+        # set, judged where the collector samples it: it may glitch while Q and the detector change
+        # at the edge. A pulse judges the detector's ERR in pulse_trial. edff's shadow opens at the
+        # edge and takes the D that the main flop took before it, so ERR stands through a setup: a
+        # slave that follows a slowly resolving master late lets the compare glitch, and no more
+        # than QUIET of the swing is allowed. A D after the edge (a hold) is one that the shadow flags.
+        quiet_outputs = {}
         if kind.endswith("rising") and watch != "ERR":
-            for output in quiet_outputs:
-                level = settled(waves, output.lower(), clock_time - 1e-12)
-                if level is None or settled(waves, output.lower(), stop - 1e-12) != level:
-                    return False, delay
-        # edff's shadow opens at the edge and takes the D that the main flop took before it, so ERR
-        # stands through a setup: a slave that follows a slowly resolving master late lets the
-        # compare glitch, and no more than QUIET of the swing is allowed. A D after the edge (a hold)
-        # is one that the shadow flags.
-        if cell.family == "edff" and kind == "setup_rising" and watch != "ERR":
-            level = settled(waves, "err", clock_time - 1e-12)
-            if level is None or settled(waves, "err", stop - 1e-12) != level or \
-                    excursion(waves, "err", clock_time, stop, level) > QUIET:
+            if cell.family in ("cnff", "tdff") and not kind.startswith("pulse"):
+                quiet_outputs["ERR"] = None
+            elif cell.family == "edff" and kind == "setup_rising":
+                quiet_outputs["ERR"] = QUIET
+        for output, bound in quiet_outputs.items():
+            net = output.lower()
+            level = settled(waves, net, clock_time - 1e-12)
+            if level is None or settled(waves, net, stop - 1e-12) != level:
+                return False, delay
+            if bound is not None and excursion(waves, net, clock_time, stop, level) > bound:
                 return False, delay
         return True, delay
 

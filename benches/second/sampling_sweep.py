@@ -85,8 +85,9 @@ def last_taken(trial, steps=SEARCH_STEPS, bracket=SEARCH_BRACKET):
 
 
 def sweep(trial, centre, step=STEP, fine=FINE, coarse_step=COARSE_STEP, lead=LEAD, trail=TRAIL):
-    """Trials from `lead` before `centre` to `trail` after it, `step` apart within `fine` of it and
-    `coarse_step` apart beyond, by count, earliest D first."""
+    """Trials `step` apart from `fine` before `centre` to `fine` after it, and `coarse_step` apart
+    beyond, counted from those ends, out to `lead` before it and `trail` after it rounded to whole
+    steps, earliest D first."""
     count = int(round(2 * fine / step))
     points = [centre + fine - index * step for index in range(count + 1)]
     before = [centre + fine + index * coarse_step for index in range(1, int(round((lead - fine) / coarse_step)) + 1)]
