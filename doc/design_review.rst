@@ -166,8 +166,8 @@ Where the part that covers a row is not built yet, the cover names that part and
        a passage for an li1 strap across the channel, or adds an empty column, in that order.
        The p fingers hang from the top of their strip with at most two contact rows, so that
        each channel carries li1 along the cell as well as met1. cnff_1 (52 devices) routes in
-       23 columns with five passages, 28 sites, tdff_1 (52) in 28 sites and edff_1 (40) in 28
-       (see F4 runs). errsticky4_1 (40 devices) is 27 sites.
+       23 columns with five passages, 28 sites, tdff_1 (52) in 28 sites and edff_1 (40) in 28.
+       errsticky4_1 (40 devices) is 27 sites.
    * - F5. The thesis bench does not give Liberty's tables
      - high
      - Liberty's tables and checks are taken with the driver chain's normalised edge as an
@@ -669,73 +669,6 @@ each committed plan gives its whole command.
      - 9
      - 23 columns, five passages, 28 sites, routed (``cells/cnff_1.toml``)
 
-F4 runs with the slave's inverter
----------------------------------
-
-The slave of edff_1 and tdff_1 takes the master's level from an inverter of its own (MNMO and
-MPMO, row D2), which adds two devices to each. The placement search of commit 5d481cd was run
-on these schematics, and on cnff_1's with the same inverter, with ``--capacity 3 --restarts 1 --spread 4 --pin-moves 3
---passages 8`` and the other options below, up to twelve at a time on an 8-core machine, so
-their times are not given.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 14 34 16 36
-
-   * - Cell
-     - Options
-     - Seeds
-     - Result
-   * - edff_1
-     - ``--columns 26 --iterations 1000000``
-     - 2
-     - 25 columns, no passage, 28 sites, routed (``cells/edff_1.toml``)
-   * - tdff_1
-     - ``--columns 25 --iterations 2000000``
-     - 1, 3 to 6, 15
-     - no plan within 29 sites
-   * - tdff_1
-     - ``--columns 26 --iterations 2000000``
-     - 8
-     - no plan within 29 sites
-   * - tdff_1
-     - ``--columns 25 --iterations 2000000``
-     - 11
-     - 25 columns, no passage, 28 sites, routed (``cells/tdff_1.toml``)
-   * - tdff_1
-     - ``--columns 24``, ``25`` or ``26``, ``--iterations 2000000``
-     - 7, 12 to 14
-     - stopped once seed 11 had routed
-   * - cnff_1
-     - ``--columns 25 --iterations 2000000``
-     - 1, 2, 9, 11, 13, 15 to 17, 19, 21 to 23
-     - no plan within 29 sites
-   * - cnff_1
-     - ``--columns 26 --iterations 2000000``
-     - 12, 18, 24
-     - no plan within 29 sites
-   * - cnff_1
-     - ``--columns 24 --iterations 2000000``
-     - 14, 20
-     - no plan within 29 sites
-   * - cnff_1
-     - ``--columns 24`` and ``26``, ``--iterations 2000000 --passages 12 --spread 6
-       --pin-moves 5``
-     - 33, 34
-     - no plan within 29 sites
-   * - cnff_1
-     - ``--columns 25``, as seeds 33 and 34
-     - 31, 32
-     - ended without a plan when the schematic was put back under them
-
-No seed of cnff_1 routed, so cnff_1 keeps the schematic and plan without the inverter.
-The search places a pfet of one finger in one half of a column, as it places a keeper, and
-the generator stands a finger wider than 1.0 um on the floor of its strip, so that its gate
-reaches 0.05 um further towards the middle rail. In tdff_1's plan a 1.05 um MPMO sat under
-the p finger of another gate, and ``signoff``'s drc check failed poly.2 and li.3 between
-them, so tdff_1's MPMO is 1.0 um and hangs from the top of its strip. edff_1's plan does not
-route with a 1.0 um MPMO, and its 1.05 um MPMO has no p finger above it, so it stays.
-
 Bench runs
 ----------
 
@@ -894,8 +827,7 @@ asks of an output that should stand.
 rebuilt (12 items, the Liberty among them), logic (29) and liberty (52). arcs failed three
 items, all listed in ``signoff/pending``: edff_1's setup of a rising D at ss_n40C_1v28 (ERR
 moves by 51 % of its swing at 2057 ps, against 1950 ps in Liberty) and cnff_1's CLK to ERR
-fall at each corner. It also named the row of tdff_1's least low CLK pulse, under which
-nothing failed any more, and the row was removed.
+fall at each corner.
 
 Block runs
 ----------
