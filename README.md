@@ -35,7 +35,7 @@ make test   # unit tests, second simulations, timing rules, function benches, ab
 
 The tables are taken with ideal sources, so `benches/second/kit_driven.py` (part of `make second`) checks edff_1's `setup_falling`, the close of its window, in a real neighbourhood. The extracted cell gets CLK through the kit's inv_1, inv_2 and buf_4 and D through inv_1, inv_1 and buf_1, each chain from an ideal 100 ps source, with 5 fF of wire on every net. Q drives input A of two xor2_1, and ERR drives E0 of an errsticky4_1 on the same CLK. The clock has a 10 ns period and a 5 ns high phase. D moves once in the high phase after an edge that stored the old level, and a bisection finds the last D that the collector still flags at the next edge, both ends run again in fresh ngspice sessions. That offset, from D's middle to CLK's falling middle at the pins, must not exceed `setup_falling` read from `lib/` at the slews measured at the pins by more than 5 % or 2 ps.
 
-`benches/second/sampling_sweep.py` sweeps D across the main flop's sampling point in the same neighbourhood, with D held for a cycle and moved once near the judged rising edge. A bisection finds the last D that Q takes at that edge. Trials at the D source run 0.5 ps apart from 12 ps before it to 12 ps after it, for a rising and a falling D, and for tdff_1 at ss_n40C_1v28 also 10 ps apart beyond that, from 50 ps before it to 200 ps after it. Q is read 0.2 ns before the next rising edge and the collector after it. A tdff or edff must take each change into Q or flag it, and a cnff must flag each change that Q takes, since its canary misses every D near the main flop's sampling point. Every level must lie outside 20 to 80 % of the supply. `make second` runs it on edff_1, tdff_1 and cnff_1 at both corners, JOBS cases at a time, each in its own ngspice and run folder. At ss_n40C_1v28 a D at the sampling point can still be lost without a flag: cnff_1 keeps a master whose closed latch the open slave holds between the rails (no plan of it with the slave's own inverter fits 29 sites yet), and a falling D 0.185 ns before the edge leaves its Q at 0.89 V; in edff_1 a rising D 0.891 ns before the edge is taken, but its ERR pulse ends at errsticky4_1's sampling point and leaves the collector at 0.90 V (`signoff/pending`, `library:defect:master_regeneration`).
+`benches/second/sampling_sweep.py` sweeps D across the main flop's sampling point in the same neighbourhood, with D held for a cycle and moved once near the judged rising edge. A bisection finds the last D that Q takes at that edge. Trials at the D source run 0.5 ps apart from 12 ps before it to 12 ps after it, for a rising and a falling D, and for tdff_1 at ss_n40C_1v28 also 10 ps apart beyond that, out to 52 ps before it and 202 ps after it (72 trials). Q is read 0.2 ns before the next rising edge and the collector after it. A tdff or edff must take each change into Q or flag it, and a cnff must flag each change that Q takes, since its canary misses every D near the main flop's sampling point. Every level must lie outside 20 to 80 % of the supply. `make second` runs it on edff_1, tdff_1 and cnff_1 at both corners, JOBS cases at a time, each in its own ngspice and run folder. At ss_n40C_1v28 a D at the sampling point can still be lost without a flag: cnff_1 keeps a master whose closed latch the open slave holds between the rails (no plan of it with the slave's own inverter fits 29 sites yet), and a falling D 0.185 ns before the edge leaves its Q at 0.89 V; in edff_1 a rising D 0.891 ns before the edge is taken, but its ERR pulse ends at errsticky4_1's sampling point and leaves the collector at 0.90 V (`signoff/pending`, `library:defect:master_regeneration`).
 
 `make` runs the characterisation after the extraction, with one job a core, and prints its time as the stage `characterisation`. `signoff`'s rebuilt check then compares the committed `lib/` and `verilog/` with the ones just built.
 
