@@ -819,9 +819,9 @@ tolerance of 1e-4 (see Bench runs), each constraint search starts from the point
 already found, so that it takes its six steps without widening its bracket, errsticky4_1's E1
 to E3 start from E0's table with five, the reference run of a check is shared by the pin's
 slews (edff's falling checks keep one for each D slew, since their reference is a D to ERR
-delay), and a pulse width tries the start state that failed last first. An edff setup of a
-rising check must also leave ERR within half its swing of where it stood, which ``signoff``
-asks of an output that should stand.
+delay), and a pulse width tries the start state that failed last first. An edff setup_rising
+run must also leave ERR within half its swing of where it stood, which ``signoff`` asks of an
+output that should stand.
 
 ``signoff run signoff/ivmon.toml --only liberty,logic,arcs,rebuilt`` on that Liberty passed
 rebuilt (12 items, the Liberty among them), logic (29) and liberty (52). arcs failed three
